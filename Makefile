@@ -1,0 +1,51 @@
+# Codara build
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup lock sizing sizing-write schematics devices layout netlists signoff test mc clean
+
+all: sizing layout netlists
+
+# install the Python packages the project imports
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+
+# copy the locked specification
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# check design/sizing.json against the sizing code
+sizing:
+	$(PYTHON) -m codara.sizing
+
+sizing-write:
+	$(PYTHON) -m codara.sizing --write
+
+devices:
+	$(PYTHON) -m codara.layout devices
+
+layout: devices
+	$(PYTHON) -m codara.layout layout
+
+# rewrite the generated xschem schematics from design/sizing.json
+schematics:
+	$(PYTHON) -m codara.schematic schematics
+
+netlists:
+	$(PYTHON) -m codara.schematic netlist
+
+signoff: setup all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+test: setup layout netlists
+	$(PYTHON) -m pytest -v -s tests
+
+# Monte Carlo with 300 samples, outside CI
+mc: all
+	signoff sim signoff/adc_core.toml comparator_offset --samples 300
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Circuit tables of the analog blocks."""

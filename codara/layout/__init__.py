@@ -1,0 +1,1 @@
+"""Layout helpers for sky130"""

@@ -1,0 +1,229 @@
+Design review
+=============
+
+The converter plan was taken apart before any design work, by working concrete
+cases through it at the worst corner with real loads and parasitics and by
+recomputing its budgets. Each finding below came with a failing case, and the
+plan was changed to remove it. No limit of the specification was eased. If you
+change the architecture, put the change through the same kind of review and add
+its cases here.
+
+The last column names the test or sign-off run that keeps each case covered.
+Where that part of the design is not built yet, the column names the part that
+will bring the test, and the case stays open in ``signoff/pending`` until then.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Capacitor weights taken from full-swing bottom-plate steps move a top
+       plate by 0.9 V and cut off one preamp input device. On ideal capacitors
+       with a real lvt pair (W 40, L 1) the MSB-side weights read 539.8, 270.4,
+       132.6 and 64.9 LSB instead of 512, 256, 128 and 64, which is a false DNL
+       of 7.9 LSB at mid-scale (6.7 at ss_hot, 8.7 at ff_cold). The DAC faults
+       could then never turn a passing DNL row into a failing one.
+     - blocker
+     - The weights are measured at balance by an ``.ac`` source on vref over
+       eleven DAC words, with the floating nodes held at vcm through 1 Tohm
+       bench resistors.
+     - Capacitor DAC: a linearity unit test on ideal capacitors with the real
+       preamp, which must give a DNL under 0.05 LSB.
+   * - 2
+     - The CI budget did not fit. Loading the kit's models takes 4 s and a
+       500 ns transient of the extracted core about 50 s of one core. The
+       benches needed about 43 core-minutes and the three ADC faults about 62,
+       because each fault is a new extraction plus its row's whole bench, so
+       adc_core alone took about 60 minutes on 2 cores.
+     - blocker
+     - Weights come from ``.ac`` in one ngspice process (about 15 s a run), the
+       carry conversions run as one transient per corner, and the budget is
+       about 105 core-minutes (about 55 minutes on 2 cores). The first cut, if
+       one is needed, moves conversion codes out of CI and never touches the
+       Monte Carlo count or the corners.
+     - ``.ci/run`` prints the time of every step, and the README keeps the
+       measured table.
+   * - 3
+     - The non-unit P and N bridges cannot share a centroid. A single 81.3 fF
+       bridge (6.225 um square) among 6 um units on a pitch of at least
+       7.2 um leaves the P and N centroids 0.24 um apart, and moving whole
+       units gets no closer than 0.017 um, against a limit of 0.005 um.
+     - blocker
+     - Each bridge is drawn as two equal MIMs in parallel, placed
+       point-symmetric about the array centre. The sizing report gives the
+       bridge ratio at the capacitance corners as well.
+     - Capacitor DAC and geometry check: the geometry bench on cdac, and a
+       geometry unit test with a bridge larger than a unit.
+   * - 4
+     - The LSB top plate swings outside the rails. At code 991 (vinp 1.744 V,
+       vinn 0.056 V) the two LSB top plates reach -0.81 V and 2.56 V in the MSB
+       trial. A vcm switch on that node turns on, the plates recover to
+       -0.45 V and 2.24 V, and the last compare is off by 5.9 LSB (5.6 at
+       ss_hot, 7.0 at ff_cold).
+     - major
+     - The bridge node carries no switch and no diffusion. Only capacitors
+       touch it, and every bench sets its initial condition.
+     - Conversion bench: codes 991 and 992 at every corner (1 and 1022
+       outside CI), and a check that the bridge nets of the extracted netlist
+       reach capacitors only.
+   * - 5
+     - The MSB trial had 5 ns to settle while every later trial had 16 ns.
+       With a reference path resistance ratio of 3.26 at ss_hot, the P and N
+       time constants (1.90 ns and 2.55 ns) leave 56 mV (18 LSB) of
+       differential error at the first latch edge, so code 512 converts as 511.
+     - major
+     - ``sample_top`` falls at 109 ns and ``sample`` at 114 ns, which gives the
+       MSB trial the same 16 ns as the others. The reference paths are sized
+       together to settle to a tenth of an LSB within 16 ns at every corner and
+       at the sf and fs crossings.
+     - Conversion bench: codes 511 and 512 at ss_hot and ff_cold, and the sf
+       and fs crossings outside CI.
+   * - 6
+     - The N-side LSB dummy had two states in the plan. A model with the dummy
+       at vref against a core with it at ground puts every code centre exactly
+       on a transition (the centre of code 512 at +1.758 mV is the 511 to 512
+       transition), so carry_codes passes or fails on the sign of a
+       sub-millivolt offset.
+     - major
+     - Both dummies are at ground from the end of track onward, in every
+       trial. The bench also measures the offset at one known code and passes
+       it to the behavioural model.
+     - Conversion bench, and a test of the transition levels of the
+       behavioural model.
+   * - 7
+     - ``inoise_total`` integrates a flat input-referred density and grows
+       with the stop frequency. For one lvt preamp at tt it read 0.39, 0.66,
+       1.05 and 1.33 mV for stops at 1, 3, 10 and 100 GHz, while the output
+       noise over the gain settled at 0.25 to 0.28 mV. A 10 GHz sweep would
+       fail a preamp that meets the 0.5 mV row, and the trnoise source of the
+       SNDR loop would inherit the error.
+     - major
+     - noise_mv is the preamp's ``onoise_total``, with the latch as its load,
+       swept to at least ten times its bandwidth and divided by its
+       low-frequency gain. The bench prints the gain and the bandwidth.
+     - The comparator_noise bench, and ``tests/test_comparator_noise.py``,
+       which runs it at two stop frequencies that must agree within 5 % and
+       holds it against the integrated hand formula.
+   * - 8
+     - Diode-connected PMOS loads cannot give a preamp gain of 8. With
+       pfet_01v8 near 1.0 V of threshold the best saturated gain was 1.7 at tt
+       (4.0 with some lvt and load choices at ss_hot), so a latch pair of
+       8.7 mV to 19.9 mV sigma adds about 5 mV of input offset against the
+       3 mV row. A cascoded tail needs about 1.04 V of headroom while the tail
+       node sits at 0.21 V to 0.33 V.
+     - major
+     - Poly resistor loads sized for a gain of at least 8 at every corner,
+       ss_hot included (26 kohm gives 8.0 at tt but only 6.6 at ss_hot), and a
+       single wide tail device.
+     - ``tests/test_sizing.py`` checks the preamp gain at all corners.
+       comparator_offset includes the latch, and comparator_noise prints the
+       gain.
+   * - 9
+     - The bridge is exact only at the nominal MIM value. The unit is 65.3 fF
+       at low and 87.0 fF at high capacitance, while C_p is wiring and does not
+       follow. Each unit's worth of C_p adds about 0.12 LSB of DNL at ss_hot
+       and 0.14 LSB at ff_cold, and rows with samples run at tt only, so
+       linearity was never judged at the extreme corners.
+     - major
+     - C_p is kept under 1.5 units. The specification carries dnl_corners,
+       inl_corners and sndr_corners, which run at every corner without
+       mismatch, and low_margin_corners and high_margin_corners for the ROM.
+     - Capacitor DAC: the linearity bench at ss_hot and ff_cold on the
+       extracted core.
+   * - 10
+     - The ROM read path inverted every bit. With a via storing 0, a
+       discharged bitline drives its sense inverter high, so all 80 bits read
+       wrong and the margin rows measured the wrong bitlines (about -0.9 V).
+     - major
+     - A via stores a 1. The margins are defined on the bitlines, discharged
+       or held high, as low_margin_mv and high_margin_mv.
+     - Trim ROM: rom_read on the signed-off pattern and on the all-0 and all-1
+       patterns, and a test of how the margin code classifies bitlines.
+   * - 11
+     - The shield check as first written flags every correct array. Magic's
+       cap_mim_m3_1 draws a metal4 plate on the top-plate net over each unit's
+       MIM, directly above that unit's own driven metal3 bottom plate, so every
+       top-plate net failed.
+     - major
+     - A shielded route is the top-plate net's metal4 outside the capm shapes
+       of its own units. A separate check keeps the metal4 over each capm
+       within that unit.
+     - Geometry check: unit tests in which a shielded two-unit array gives 0
+       and the same array without its metal3 strip gives 1.
+   * - 12
+     - A stretch row in ``signoff/pending`` makes sign-off fail. signoff
+       rejects a pending row under which nothing fails, and a stretch row never
+       fails, so listing sfdr, decision_time or area turned CI red.
+     - major
+     - ``signoff/pending`` holds binding rows and ``unbuilt`` rows only.
+       Every ``unbuilt`` row must name a cell or fault that no configuration
+       holds yet.
+     - ``tests/test_pending.py`` reads the locked limits, the configurations
+       and the pending list, and fails on a stretch row, a missing binding row
+       or a stale ``unbuilt`` row.
+
+Two findings on the preamp loads were merged into finding 8.
+
+Cases from a second review
+--------------------------
+
+The cases below came from a second review of the plan. The outcome column gives
+the state of each case in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 27 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Outcome
+   * - 1
+     - Nothing states when the DAC bits go to the MSB trial pattern. A
+       register that loads 512 only when ``sample`` falls lets the switches
+       connect the old code first. With an old code of 0 and vinp at 1.8 V, the
+       P top plate heads for -0.9 V and the junction of the top-plate switch
+       conducts.
+     - The register loads d = 512 during track, before ``sample`` falls, and
+       holds it until the first falling edge of ``latch``.
+     - Not built yet. The conversion bench will run a conversion from code 1
+       to code 1022 with a realistic register delay
+       (``unbuilt:cases:msb_trial_preload``).
+   * - 2
+     - The ROM output is valid only for a short, undefined time, because a
+       floating precharged bitline droops by leakage and there is no keeper
+       or output latch. The margin rows use a sense instant that is not
+       defined.
+     - A weak PMOS keeper on every bitline, a defined precharge time and
+       earliest read time, the low margin measured at that read time and the
+       high margin after a long hold.
+     - Not built yet. It comes with the trim ROM
+       (``unbuilt:cases:rom_bitline_keeper``).
+   * - 3
+     - Acceptance before extraction is not planned. A bridge sized for the
+       extracted C_p (up to 1.5 units, Cb = 33.5/31 C) gives a DNL step of about
+       1.4 LSB on the schematic netlist, where C_p is absent.
+     - The linearity and conversion benches also run on the schematic
+       netlists, with the sizing value of C_p added as an explicit capacitor on
+       each bridge node.
+     - Not built yet. It comes with the capacitor DAC
+       (``unbuilt:cases:schematic_acceptance``).
+   * - 4
+     - The offset search could draw new mismatch on every reset and so
+       understate sigma.
+     - None needed. The comparator_offset bench steps the input with
+       ``alter`` and reruns the transient without a reset.
+     - The case does not hold here. With ngspice 45 and the kit's tt_mm
+       models, a search repeated in the same run, and again after a
+       ``reset``, gave the same offset to the last digit (2.246857 mV at seed
+       7, from ``tests/test_comparator_offset.py``), so one mismatch draw holds
+       for the whole search. The test repeats the search on every run, and a
+       second test finds a known 3 mV offset of either sign.

@@ -1,0 +1,84 @@
+# Codara
+
+Codara is a Python 3.11 library of SKY130 layout primitives and the analog core of a 10-bit, 2 MS/s fully differential SAR ADC built from them. Supply and reference are 1.8 V and the common mode is 0.9 V. The core follows the reference paper's architecture: transmission-gate sampling switches, a 5+5-bit split MIM capacitor DAC with a bridge capacitor, and a comparator made of a preamp, a regenerative latch and a NAND SR latch. A via-programmed trim ROM of 8 words by 10 bits sits beside it.
+
+This release contains the comparator. The capacitor DAC, the switches, the whole core, the primitives library at three sizes, the trim ROM and the hand-over views follow, and every part of the specification that is not built yet is listed in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine two commands do all the set-up. Each installs the Python packages that it needs.
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every layout and netlist from source and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the layout and netlists and runs the tests with pytest |
+
+The machine must provide ngspice, Magic, netgen, KLayout, xschem, the sky130A PDK under `PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command, a tool that the project needs and does not contain. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Every package that the requirements name is served on this machine and on PyPI, so nothing stands in for one.
+
+## Build flow
+
+`make` builds into `build/`, and nothing built is committed.
+
+| target | what it does |
+|---|---|
+| `make sizing` | reruns the sizing code and checks `design/sizing.json` against it (`make sizing-write` rewrites the file) |
+| `make schematics` | rewrites the xschem schematics, symbols and testbenches in `xschem/` from the circuit table and `design/sizing.json` |
+| `make devices` | draws every device with Magic's own sky130 generators in batch Magic (`magic/devices.tcl`) |
+| `make layout` | places and wires the devices with klayout.db into `build/gds/comparator.gds` |
+| `make netlists` | netlists the schematics and testbenches with xschem into `build/netlists/` and `build/benches/` |
+| `make mc` | runs the offset bench with 300 Monte Carlo samples, outside CI |
+| `make lock` | copies the locked specification into `signoff/` |
+
+The schematics and the layout are both generated from one circuit table (`codara/blocks/comparator.py`) and the sizes in `design/sizing.json`, so a change of size reaches both views. The files in `xschem/` are generated and say so in their first lines.
+
+## Comparator
+
+The preamp is an lvt NMOS pair (4 units of 2 fingers of 5 um by 1 um on each side) in common centroid with dummies, with xhigh poly resistor loads of 22 um by 1.41 um and a tail mirrored four times from the 10 uA `ibias`. Its gain is at least 10.4 at every corner. The regenerative latch is a clocked latch with an NMOS input pair, cross-coupled inverters and four reset PMOS devices that pull its outputs and inner nodes to vdd while `latch` is low. Two inverters buffer each latch output before the NAND SR latch, so the latch nodes see the same load whatever state the SR latch holds. Without them every decision leaned towards the previous one.
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | input | differential input |
+| latch | input | high compares, low resets the latch |
+| ibias | input | 10 uA sunk from vdd into the bias mirror |
+| outp, outn | output | SR latch outputs, outp high when inp is above inn |
+| vdd, vss | supply | 1.8 V and ground |
+
+The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout (run of 2026-12-24, ngspice 45, 8 cores).
+
+| row | limit | figure | where |
+|---|---|---|---|
+| comparator_noise | 0.5 mV rms at most | 0.151 mV rms | worst at ss_hot |
+| comparator_offset_sigma | 3 mV at most | 1.23 mV | tt, 30 samples |
+| comparator_offset_3sigma | -9 mV to 9 mV | -4.93 mV to 2.42 mV | tt, 30 samples |
+| decision_time (stretch) | 10 ns at most | 3.20 ns | worst at ss_hot |
+
+The noise figure is the preamp's integrated output noise over its low-frequency gain, swept to 10 GHz, which is at least 100 times the extracted bandwidth. The latch is in reset during `.noise`, so its own noise is not in the figure. The sizing code estimates it separately and adds the latch offset divided by the gain to the offset budget in `design/sizing.json`. The decision time is measured with half an LSB of overdrive beyond the trip point that the bench finds first.
+
+The first extracted layout had 7.8 mV of systematic offset at tt, because the `latch` track ran beside the `pre_n` track and coupled 3.5 fF into one preamp output only. The router now runs each differential pair of nets on neighbouring tracks of equal length between quiet nets, with the clocks at the far end of the channel, and the systematic offset after extraction is -0.7 mV at tt, -0.4 mV at ss_hot and -1.3 mV at ff_cold (nominal, without mismatch, from the offset bench on the extracted netlist).
+
+## Verification
+
+signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset rows. The planted fault `tests/faults/preamp_half_width.patch` draws one preamp input device at half width in both views and must fail comparator_offset_3sigma.
+
+The tests check the project's own figures against a second source.
+
+| figure | second source |
+|---|---|
+| offset estimate in the sizing | 100 Monte Carlo samples of the preamp, within a factor of 0.75 to 1.33 |
+| noise estimate | the comparator_noise bench at tt, within a factor of 0.8 to 1.25, and the bench at 10 GHz and 30 GHz within 5 % |
+| Pelgrom, load offset and noise formulas | hand calculations in `tests/test_sizing.py` |
+| offset search | a known 3 mV offset of either sign, and one mismatch draw held over repeated searches |
+
+## CI
+
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step.
+
+| step | time on 8 cores | estimate on 2 cores |
+|---|---|---|
+| install | 0 s | 0 s |
+| build (sizing, devices, layout, netlists) | 0 s | 0 s |
+| test | 0 s | 0 s |
+| signoff adc_core (comparator with its fault) | 0 s | 0 s |
+| total | 0 s | 0 s |

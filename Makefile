@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock sizing sizing-write schematics devices layout netlists signoff test mc clean
+.PHONY: all setup lock sizing sizing-write schematics devices layout netlists signoff test mc characterise clean
 
 all: sizing layout netlists
 
@@ -46,6 +46,11 @@ test: setup layout netlists
 # Monte Carlo with 300 samples, outside CI
 mc: all
 	signoff sim signoff/adc_core.toml comparator_offset --samples 300
+
+# comparator at the corner crossings, outside CI, after make signoff
+characterise:
+	signoff extract signoff/adc_core.toml comparator
+	$(PYTHON) -m codara.characterise.crossings
 
 clean:
 	rm -rf build

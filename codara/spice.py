@@ -35,6 +35,18 @@ CORNERS = {
     "ff_cold": Corner("ff_cold", "ff", 1.98, -40, "low", "low"),
 }
 
+# Crossings that the specification's ranges allow beyond its three corners
+CROSSINGS = {corner.name: corner for corner in (
+    Corner("ss_cold", "ss", 1.62, -40, "high", "high"),
+    Corner("ff_hot_low_supply", "ff", 1.62, 125, "low", "low"),
+    Corner("ss_hot_low_passives", "ss", 1.62, 125, "low", "low"),
+    Corner("ff_cold_high_passives", "ff", 1.98, -40, "high", "high"),
+    Corner("sf_hot", "sf", 1.62, 125, "high", "high"),
+    Corner("fs_hot", "fs", 1.62, 125, "high", "high"),
+    Corner("sf_cold", "sf", 1.98, -40, "low", "low"),
+    Corner("fs_cold", "fs", 1.98, -40, "low", "low"),
+)}
+
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")

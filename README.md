@@ -35,7 +35,7 @@ The schematics and the layout are both generated from one circuit table (`codara
 
 ## Comparator
 
-The preamp is an lvt NMOS pair (4 units of 2 fingers of 5 um by 1 um on each side) in common centroid with dummies, with xhigh poly resistor loads of 22 um by 1.41 um and a tail mirrored four times from the 10 uA `ibias`. Its gain is at least 10.4 at every corner. The regenerative latch is a clocked latch with an NMOS input pair, cross-coupled inverters and four reset PMOS devices that pull its outputs and inner nodes to vdd while `latch` is low. Two inverters buffer each latch output before the NAND SR latch, so the latch nodes see the same load whatever state the SR latch holds. Without them every decision leaned towards the previous one.
+The preamp is an lvt NMOS pair (4 units of 2 fingers of 5 um by 1 um on each side) in common centroid with dummies, with xhigh poly resistor loads of 26 um by 1.41 um and a tail mirrored four times from the 10 uA `ibias`. The sizing code picks the shortest load that gives a gain of at least 9 at the three corners and at the eight crossings, where low poly resistance at 125 C costs a quarter of the gain. The gain is 12.6 at tt and 9.3 at the weakest crossing. The regenerative latch is a clocked latch with an NMOS input pair, cross-coupled inverters and four reset PMOS devices that pull its outputs and inner nodes to vdd while `latch` is low. Two inverters buffer each latch output before the NAND SR latch, so the latch nodes see the same load whatever state the SR latch holds. Without them every decision leaned towards the previous one.
 
 | pin | direction | function |
 |---|---|---|
@@ -45,22 +45,24 @@ The preamp is an lvt NMOS pair (4 units of 2 fingers of 5 um by 1 um on each sid
 | outp, outn | output | SR latch outputs, outp high when inp is above inn |
 | vdd, vss | supply | 1.8 V and ground |
 
-The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout (run of 2026-12-24, ngspice 45, 8 cores).
+The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout (run of 2026-12-24 with ngspice 45 on 8 cores, area 6967 um^2).
 
 | row | limit | figure | where |
 |---|---|---|---|
-| comparator_noise | 0.5 mV rms at most | 0.151 mV rms | worst at ss_hot |
-| comparator_offset_sigma | 3 mV at most | 1.23 mV | tt, 30 samples |
-| comparator_offset_3sigma | -9 mV to 9 mV | -4.93 mV to 2.42 mV | tt, 30 samples |
-| decision_time (stretch) | 10 ns at most | 3.20 ns | worst at ss_hot |
+| comparator_noise | 0.5 mV rms at most | 0.140 mV rms | worst at ss_hot |
+| comparator_offset_sigma | 3 mV at most | 1.19 mV | tt, 30 samples |
+| comparator_offset_3sigma | -9 mV to 9 mV | -4.50 mV to 2.61 mV | tt, 30 samples |
+| decision_time (stretch) | 10 ns at most | 4.37 ns | worst at ss_hot |
 
 The noise figure is the preamp's integrated output noise over its low-frequency gain, swept to 10 GHz, which is at least 100 times the extracted bandwidth. The latch is in reset during `.noise`, so its own noise is not in the figure. The sizing code estimates it separately and adds the latch offset divided by the gain to the offset budget in `design/sizing.json`. The decision time is measured with half an LSB of overdrive beyond the trip point that the bench finds first.
 
-The first extracted layout had 7.8 mV of systematic offset at tt, because the `latch` track ran beside the `pre_n` track and coupled 3.5 fF into one preamp output only. The router now runs each differential pair of nets on neighbouring tracks of equal length between quiet nets, with the clocks at the far end of the channel, and the systematic offset after extraction is -0.7 mV at tt, -0.4 mV at ss_hot and -1.3 mV at ff_cold (nominal, without mismatch, from the offset bench on the extracted netlist).
+The first extracted layout had 7.8 mV of systematic offset at tt, because the `latch` track ran beside the `pre_n` track and coupled 3.5 fF into one preamp output only. The router now runs each differential pair of nets on neighbouring tracks of equal length between quiet nets, with the clocks at the far end of the channel. The systematic offset after extraction is now -0.45 mV at tt and at most 0.98 mV in size over the three corners and the eight crossings.
+
+`make characterise` runs the three comparator benches on the extracted netlist at the three corners and at eight crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, low and high passives against the transistors, sf and fs), outside CI. The comparator meets every row at all of them, and `doc/comparator_crossings.md` holds the generated table. The slowest decision is 5.8 ns at ss_cold.
 
 ## Verification
 
-signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset rows. The planted fault `tests/faults/preamp_half_width.patch` draws one preamp input device at half width in both views and must fail comparator_offset_3sigma.
+signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset rows. The planted fault `tests/faults/preamp_half_width.patch` draws one preamp input device at half width in both views and must fail comparator_offset_3sigma. In the run above it moved that figure to -47.6 mV.
 
 The tests check the project's own figures against a second source.
 

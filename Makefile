@@ -40,7 +40,9 @@ signoff: setup all
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
+# the offset test runs Monte Carlo on the drawn preamp, so the comparator is extracted first
 test: setup layout netlists
+	signoff extract signoff/adc_core.toml comparator
 	$(PYTHON) -m pytest -v -s tests
 
 # Monte Carlo with 300 samples, outside CI

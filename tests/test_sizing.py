@@ -8,12 +8,13 @@ import numpy as np
 import pytest
 
 from codara.blocks.circuit import load_sizing
-from codara.blocks.comparator import preamp
-from codara.blocks.spice import subcircuit_text
+from codara import ROOT
 from codara.sizing import __main__ as writer
 from codara.sizing import comparator as sizing
 from codara.sizing import kit
-from codara.spice import CORNERS, header, pdk_root, run
+from codara.spice import CORNERS, CROSSINGS, header, pdk_root, run
+
+EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 
 
 def test_kit_constants_come_from_the_model_file():
@@ -69,10 +70,11 @@ def test_worst_gain_picks_the_least_in_any_order():
 
 
 def test_shortest_load_just_past_the_target():
-    gains = {16.0: 9.999, 18.0: 10.0, 20.0: 11.0}
+    target = sizing.GAIN_TARGET
+    gains = {16.0: target - 0.001, 18.0: target, 20.0: target + 1}
 
     def trial(length):
-        return length, {"tt": {"gain": gains[length]}, "ss_hot": {"gain": 20.0}}
+        return length, {"tt": {"gain": gains[length]}, "ss_hot": {"gain": target + 10}}
 
     assert sizing.shortest_load([16.0, 18.0, 20.0], trial)[0] == 18.0
     with pytest.raises(RuntimeError):
@@ -98,31 +100,32 @@ def test_sizing_check_fails_on_a_garbled_file(tmp_path, monkeypatch):
 
 
 def test_preamp_gain_at_every_corner():
-    # design review finding 8: poly loads give a gain of at least 8 at ss_hot too
+    # design review finding 8: poly loads give a gain of at least 8 at ss_hot, and here at the crossings too
     figures = sizing.characterise_preamp(load_sizing()["comparator"])
     for name, values in figures.items():
         print(f"{name}: gain {values['gain']:.2f}, bandwidth {values['bandwidth_hz'] / 1e6:.0f} MHz")
         assert values["gain"] >= sizing.GAIN_FLOOR
-    assert set(figures) == {"tt", "ss_hot", "ff_cold"}
+    assert set(figures) == set(CORNERS) | set(CROSSINGS)
 
 
 def preamp_offset(seed):
-    """Input offset of the preamp alone for one mismatch sample, from a DC sweep."""
-    size = load_sizing()["comparator"]["preamp"]
+    """Input offset of the drawn preamp for one mismatch sample, from the extracted comparator."""
+    cells = EXTRACTED.read_text()
     deck = f"""* preamp offset
 {header(CORNERS["tt"], seed)}
-{subcircuit_text(preamp(size))}
+{cells}
 vdd vdd 0 {{vdd}}
 ib vdd ibias 10u
 vcm cm 0 {{vcm}}
-vdiff inp cm dc 0
-ediff inn cm inp cm -1
-xpre inp inn ibias outp outn vdd 0 preamp
+* An ideal loop drives the differential input until the preamp outputs balance
+bdiff difference 0 v = -1e4 * (v(xdut.pre_p) - v(xdut.pre_n))
+einp inp cm difference 0 0.5
+einn inn cm difference 0 -0.5
+vlatch latch 0 0
+xdut inp inn latch ibias outp outn vdd 0 comparator
 .control
-dc vdiff -0.02 0.02 0.0001
-let difference = v(outp) - v(outn)
-meas dc crossing when difference=0
-let offset_mv = -2000 * crossing
+op
+let offset_mv = 1000 * v(difference)
 print offset_mv
 .endc
 .end
@@ -131,10 +134,13 @@ print offset_mv
 
 
 def test_offset_estimate_against_monte_carlo():
+    # the latch is held in reset, so only the preamp's own mismatch is measured
+    assert EXTRACTED.is_file(), "no extracted comparator; run make test, which extracts it"
     figures = load_sizing()["comparator_figures"]["offset_sigma_mv"]
     estimate = math.hypot(figures["pair"], figures["load"])
     with ThreadPoolExecutor(4) as pool:
         samples = np.array(list(pool.map(preamp_offset, range(1, 101))))
     sigma = samples.std(ddof=1)
-    print(f"preamp offset over 100 samples: sigma {sigma:.3f} mV, Pelgrom estimate {estimate:.3f} mV")
+    print(f"drawn preamp offset over 100 samples: sigma {sigma:.3f} mV, mean {samples.mean():.3f} mV, "
+          f"Pelgrom estimate {estimate:.3f} mV")
     assert 0.75 < sigma / estimate < 1.33

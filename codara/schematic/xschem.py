@@ -221,20 +221,20 @@ def generate(folder=FOLDER, cells=None):
     return written
 
 
-def netlist(folder=FOLDER, output=NETLISTS, log=print):
-    """Netlist comparator.sch with xschem in batch, return the netlist path."""
+def run_xschem(schematic, output, name, setup="", log=print):
+    """Netlist one schematic with xschem in batch into output/name, return the netlist path."""
     program = shutil.which("xschem")
     if program is None:
         raise RuntimeError("xschem is not on PATH")
-    folder, output = Path(folder).resolve(), Path(output).resolve()
+    schematic, output = Path(schematic).resolve(), Path(output).resolve()
     output.mkdir(parents=True, exist_ok=True)
-    path = output / "comparator.spice"
+    path = output / name
     path.unlink(missing_ok=True)
 
     # Put the folder ahead of the rcfile's own, so a copy elsewhere is netlisted from its own symbols.
-    setup = f'set undo_type memory; set XSCHEM_LIBRARY_PATH "{folder}:$XSCHEM_LIBRARY_PATH"'
-    command = [program, "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "-o", str(output), "--tcl", setup,
-               str(folder / "comparator.sch")]
+    setup = f'set undo_type memory; {setup} set XSCHEM_LIBRARY_PATH "{schematic.parent}:$XSCHEM_LIBRARY_PATH"'
+    command = [program, "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "-o", str(output), "-N", name,
+               "--tcl", setup, str(schematic)]
 
     # xschem will not start without $HOME/.xschem, so run it in a fresh home of its own.
     with tempfile.TemporaryDirectory(prefix="xschem-home-") as home:
@@ -243,8 +243,13 @@ def netlist(folder=FOLDER, output=NETLISTS, log=print):
         result = subprocess.run(command, env=dict(os.environ, HOME=home), capture_output=True, text=True,
                                 timeout=600)
     if result.returncode != 0 or not path.is_file():
-        raise RuntimeError(f"xschem failed (exit {result.returncode}):\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"xschem failed on {schematic.name} (exit {result.returncode}):\n{result.stdout}{result.stderr}")
     return path
+
+
+def netlist(folder=FOLDER, output=NETLISTS, log=print):
+    """Netlist comparator.sch with xschem in batch, return the netlist path."""
+    return run_xschem(Path(folder) / "comparator.sch", output, "comparator.spice", log=log)
 
 
 def logical_lines(text):

@@ -68,7 +68,7 @@ The tests check the project's own figures against a second source.
 
 | figure | second source |
 |---|---|
-| offset estimate in the sizing | 100 Monte Carlo samples of the preamp, within a factor of 0.75 to 1.33 |
+| offset estimate in the sizing | 100 Monte Carlo samples of the drawn preamp (the extracted comparator with its latch in reset), within a factor of 0.75 to 1.33 |
 | noise estimate | the comparator_noise bench at tt, within a factor of 0.8 to 1.25, and the bench at 10 GHz and 30 GHz within 5 % |
 | Pelgrom, load offset and noise formulas | hand calculations in `tests/test_sizing.py` |
 | offset search | a known 3 mV offset of either sign, and one mismatch draw held over repeated searches |

@@ -60,6 +60,12 @@ def test_noise_formula_against_hand_calculation():
     assert value == pytest.approx(73.36e-6, rel=1e-3)
 
 
+def test_latch_noise_against_hand_calculation():
+    # 2 x 4.1441e-21 J x 1.5 x 0.25 V / (10 fF x 0.5 V) is 6.2162e-7 V^2, 0.7884 mV rms
+    assert sizing.latch_noise(27.0) == pytest.approx(0.7884e-3, rel=1e-3)
+    assert sizing.latch_noise(27.0, node=40e-15) == pytest.approx(0.3942e-3, rel=1e-3)
+
+
 def test_worst_gain_picks_the_least_in_any_order():
     low_first = {"tt": {"gain": 9.0}, "ss_hot": {"gain": 12.0}}
     low_last = {"tt": {"gain": 12.0}, "ss_hot": {"gain": 9.0}}

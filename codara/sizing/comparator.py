@@ -16,10 +16,15 @@ GAIN_FLOOR = 8.0
 GAIN_TARGET = 9.0
 PREAMP_OFFSET_TARGET = 1.25e-3
 LATCH_OFFSET_SHARE = 0.75e-3
+DECISION_TARGET_NS = 3.0
 # The kit's BSIM4 cards give this pair a drain noise of about 1.5 times 4kT gm at tt (read off a
 # .noise run at 1 MHz), well above the long-channel 2/3, so the hand estimate uses 1.5.
 NOISE_GAMMA = 1.5
 LOAD_LENGTHS = [float(length) for length in range(16, 33)]
+# Latch integration node, input pair overdrive and the swing that ends integration, for its noise estimate
+LATCH_NODE_F = 10e-15
+LATCH_OVERDRIVE = 0.25
+LATCH_SWING = 0.5
 
 
 def mos(model, w, l, nf=1, units=1):
@@ -48,6 +53,17 @@ def preamp_noise(temperature, gm, resistance, bandwidth, gamma=NOISE_GAMMA):
     kt4 = 4 * BOLTZMANN * (temperature + 273.15)
     density = 2 * (kt4 * gamma / gm + kt4 / (gm ** 2 * resistance))
     return math.sqrt(density * math.pi / 2 * bandwidth)
+
+
+def latch_noise(temperature, node=LATCH_NODE_F, overdrive=LATCH_OVERDRIVE, swing=LATCH_SWING,
+                gamma=NOISE_GAMMA):
+    """Input-referred rms noise of the latch alone, from its input pair's current noise over the integration.
+
+    Both devices integrate their noise on the node until it has fallen by the swing, which gives
+    4kT gamma / (gm T) with gm T = 2 C swing / overdrive.
+    """
+    kt = BOLTZMANN * (temperature + 273.15)
+    return math.sqrt(2 * kt * gamma * overdrive / (node * swing))
 
 
 def worst_gain(corners):
@@ -131,6 +147,47 @@ def characterise_preamp(size, corners=None):
         return dict(zip(corners, pool.map(measure, corners.values())))
 
 
+def decision_deck(size, corner):
+    """Decision time at half an LSB of input, both edges, from the latch clock to the SR latch output."""
+    return f"""* latch decision time
+{header(corner)}
+{netlist_text(comparator({"comparator": size}), "comparator")}
+vdd vdd 0 {{vdd}}
+ib vdd ibias {IBIAS}
+vcm cm 0 {{vcm}}
+vsign sign 0 pwl(0 -1 24n -1 24.1n 1 56n 1 56.1n -1)
+binp inp 0 v = v(cm) + {{vref / 2048}} * v(sign)
+binn inn 0 v = v(cm) - {{vref / 2048}} * v(sign)
+vlatch latch 0 pulse(0 {{vdd}} 8n 100p 100p 15.9n 32n)
+xdut inp inn latch ibias outp outn vdd 0 comparator
+cloadp outp 0 10f
+cloadn outn 0 10f
+.control
+tran 10p 90n
+meas tran clock2 when v(latch) = {{vdd/2}} rise=2
+meas tran clock3 when v(latch) = {{vdd/2}} rise=3
+meas tran rising when v(outp) = {{vdd/2}} rise=1 from=40n
+meas tran falling when v(outp) = {{vdd/2}} fall=1 from=72n
+let rise_ns = (rising - clock2) * 1e9
+let fall_ns = (falling - clock3) * 1e9
+print rise_ns fall_ns
+.endc
+.end
+"""
+
+
+def characterise_latch(size, corners=None):
+    """Slower of the two decisions at each corner, in ns."""
+    corners = corners or CORNERS
+
+    def measure(corner):
+        values = run(decision_deck(size, corner))
+        return max(values["rise_ns"], values["fall_ns"])
+
+    with ThreadPoolExecutor(4) as pool:
+        return dict(zip(corners, pool.map(measure, corners.values())))
+
+
 def size_comparator(log=print):
     size = initial()
     parameters = kit.mismatch_parameters()
@@ -173,6 +230,12 @@ def size_comparator(log=print):
         raise RuntimeError("latch offset referred to the input exceeds its share")
     sigma_total = math.sqrt(sigma_pair ** 2 + sigma_load ** 2 + (sigma_latch / typical["gain"]) ** 2)
 
+    # latch speed at half an LSB
+    decisions = characterise_latch(size)
+    log("decision at half an LSB: " + ", ".join(f"{name} {value:.2f} ns" for name, value in decisions.items()))
+    if max(decisions.values()) > DECISION_TARGET_NS:
+        raise RuntimeError(f"the latch decides in more than {DECISION_TARGET_NS} ns")
+
     # noise estimate from the operating point
     resistance = drop / (typical["tail_ua"] * 1e-6 / 2)
     noise = preamp_noise(CORNERS["tt"].temp, typical["gm_ms"] * 1e-3, resistance, typical["bandwidth_hz"])
@@ -182,7 +245,10 @@ def size_comparator(log=print):
         "offset_sigma_mv": {"pair": round(sigma_pair * 1e3, 4), "load": round(sigma_load * 1e3, 4),
                             "latch_at_input": round(sigma_latch / typical["gain"] * 1e3, 4),
                             "total": round(sigma_total * 1e3, 4)},
-        "noise_mv_tt": {"preamp_hand": round(noise * 1e3, 4)},
+        "noise_mv_tt": {"preamp_hand": round(noise * 1e3, 4),
+                        "latch_at_input": round(latch_noise(CORNERS["tt"].temp) / typical["gain"] * 1e3, 4),
+                        "total": round(math.hypot(noise, latch_noise(CORNERS["tt"].temp) / typical["gain"]) * 1e3, 4)},
+        "decision_ns": {name: round(value, 4) for name, value in decisions.items()},
         "gain_floor": GAIN_FLOOR,
     }
     return size, figures

@@ -37,6 +37,17 @@ The schematics and the layout are both generated from one circuit table (`codara
 
 The preamp is an lvt NMOS pair (4 units of 2 fingers of 5 um by 1 um on each side) in common centroid with dummies, with xhigh poly resistor loads of 26 um by 1.41 um and a tail mirrored four times from the 10 uA `ibias`. The sizing code picks the shortest load that gives a gain of at least 9 at the three corners and at the eight crossings, where low poly resistance at 125 C costs a quarter of the gain. The gain is 12.6 at tt and 9.3 at the weakest crossing. The regenerative latch is a clocked latch with an NMOS input pair, cross-coupled inverters and four reset PMOS devices that pull its outputs and inner nodes to vdd while `latch` is low. Two inverters buffer each latch output before the NAND SR latch, so the latch nodes see the same load whatever state the SR latch holds. Without them every decision leaned towards the previous one.
 
+The sizing code (`codara/sizing/comparator.py`) writes `design/sizing.json`, and a test fails when the file and the code disagree. It reads the kit's mismatch constants from the model files under `PDK_ROOT` and simulates the preamp and the latch with ngspice where a hand formula would not hold.
+
+| step | rule | result |
+|---|---|---|
+| input pair | Pelgrom sigma of the pair at most 1.25 mV | 40 um^2 a side, 1.22 mV |
+| loads | shortest xhigh poly load with a gain of at least 9 at the three corners and eight crossings | 26 um, worst gain 9.28 |
+| latch | its own offset over the preamp gain at most 0.75 mV | 0.57 mV |
+| latch speed | decision at half an LSB within 3 ns at the three corners, on the schematic | 1.95 ns at ss_hot |
+| offset budget | pair, loads and latch together | 1.49 mV sigma |
+| noise estimate | both pair devices and loads over pi/2 times the bandwidth, with the kit's drain noise factor of 1.5, and the latch's integrated noise (10 fF node, 0.25 V overdrive, 0.5 V swing) over the gain | 0.206 mV and 0.063 mV rms at tt, 0.215 mV together |
+
 | pin | direction | function |
 |---|---|---|
 | inp, inn | input | differential input |
@@ -54,7 +65,7 @@ The figures below come from `signoff run signoff/adc_core.toml` on the extracted
 | comparator_offset_3sigma | -9 mV to 9 mV | -4.50 mV to 2.61 mV | tt, 30 samples |
 | decision_time (stretch) | 10 ns at most | 4.37 ns | worst at ss_hot |
 
-The noise figure is the preamp's integrated output noise over its low-frequency gain, swept to 10 GHz, which is at least 100 times the extracted bandwidth. The latch is in reset during `.noise`, so its own noise is not in the figure. The sizing code estimates it separately and adds the latch offset divided by the gain to the offset budget in `design/sizing.json`. The decision time is measured with half an LSB of overdrive beyond the trip point that the bench finds first.
+The noise figure is the preamp's integrated output noise over its low-frequency gain, swept to 10 GHz, which is at least 100 times the extracted bandwidth. The latch is in reset during `.noise`, so its own noise is not in the figure. The sizing code estimates the latch noise and offset separately and divides both by the preamp gain (0.063 mV rms and 0.57 mV sigma at tt, in `design/sizing.json`). The decision time is measured with half an LSB of overdrive beyond the trip point that the bench finds first.
 
 The first extracted layout had 7.8 mV of systematic offset at tt, because the `latch` track ran beside the `pre_n` track and coupled 3.5 fF into one preamp output only. The router now runs each differential pair of nets on neighbouring tracks of equal length between quiet nets, with the clocks at the far end of the channel. The systematic offset after extraction is now -0.45 mV at tt and at most 0.98 mV in size over the three corners and the eight crossings.
 

@@ -56,7 +56,7 @@ The sizing code (`codara/sizing/comparator.py`) writes `design/sizing.json`, and
 | outp, outn | output | SR latch outputs, outp high when inp is above inn |
 | vdd, vss | supply | 1.8 V and ground |
 
-The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout (run of 2026-12-24 with ngspice 45 on 8 cores, area 6967 um^2).
+The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout, in the 8-core CI run of commit e36d8bb (ngspice 45, area 6967 um^2).
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -73,25 +73,29 @@ The first extracted layout had 7.8 mV of systematic offset at tt, because the `l
 
 ## Verification
 
-signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset rows. The planted fault `tests/faults/preamp_half_width.patch` draws one preamp input device at half width in both views and must fail comparator_offset_3sigma. In the run above it moved that figure to -47.6 mV.
+signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset rows. The planted fault `tests/faults/preamp_half_width.patch` draws one preamp input device at half width in both views and must fail comparator_offset_3sigma. In the same run it moved that figure to -47.6 mV.
 
 The tests check the project's own figures against a second source.
 
 | figure | second source |
 |---|---|
 | offset estimate in the sizing | 100 Monte Carlo samples of the drawn preamp (the extracted comparator with its latch in reset), within a factor of 0.75 to 1.33 |
-| noise estimate | the comparator_noise bench at tt, within a factor of 0.8 to 1.25, and the bench at 10 GHz and 30 GHz within 5 % |
-| Pelgrom, load offset and noise formulas | hand calculations in `tests/test_sizing.py` |
+| preamp noise estimate | the comparator_noise bench on the schematic at tt, within a factor of 0.8 to 1.25, and the bench at 10 GHz and 30 GHz within 5 % |
+| decision time in the sizing | the comparator_speed bench on the schematic at tt, within 20 % |
+| Pelgrom, load offset, preamp noise and latch noise formulas | hand calculations in `tests/test_sizing.py` |
 | offset search | a known 3 mV offset of either sign, and one mismatch draw held over repeated searches |
 
 ## CI
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step.
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured on commit e36d8bb, in a fresh clone with an empty HOME, once on all 8 cores of this machine and once held to 2 of them with `taskset`.
 
-| step | time on 8 cores | estimate on 2 cores |
+| step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install | 0 s | 0 s |
-| build (sizing, devices, layout, netlists) | 0 s | 0 s |
-| test | 0 s | 0 s |
-| signoff adc_core (comparator with its fault) | 0 s | 0 s |
-| total | 0 s | 0 s |
+| install | 6 | 7 |
+| build (sizing, devices, layout, netlists) | 18 | 27 |
+| test | 89 | 101 |
+| pending | 0 | 0 |
+| signoff adc_core: comparator DRC, LVS, extraction, three benches with 30 samples, and the half-width fault | 119 | 352 |
+| total | 232 | 487 |
+
+The comparator is all of adc_core so far, so its share is the whole sign-off step. The limit is 60 minutes on 2 cores.

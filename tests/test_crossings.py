@@ -20,6 +20,16 @@ def test_judge_just_past_each_limit():
     assert len(crossings.judge({**GOOD, "decision_ns": 10.01}, 1.0)) == 1
 
 
+def test_limits_come_from_the_specification(tmp_path):
+    assert (crossings.NOISE_LIMIT_MV, crossings.OFFSET_BAND_MV, crossings.DECISION_LIMIT_NS) == (0.5, 9.0, 10.0)
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[spec]]\nname = "comparator_noise"\n')
+    with pytest.raises(KeyError):
+        crossings.spec_limit("comparator_noise", garbled)
+    with pytest.raises(KeyError):
+        crossings.spec_limit("decision_time", garbled)
+
+
 def test_worst_in_either_order():
     first = {"a": {"offset_mv": -2.0}, "b": {"offset_mv": 1.0}}
     second = {"b": {"offset_mv": 1.0}, "a": {"offset_mv": -2.0}}

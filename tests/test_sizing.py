@@ -75,16 +75,29 @@ def test_worst_gain_picks_the_least_in_any_order():
         sizing.worst_gain({})
 
 
-def test_shortest_load_just_past_the_target():
-    target = sizing.GAIN_TARGET
-    gains = {16.0: target - 0.001, 18.0: target, 20.0: target + 1}
+def test_gain_targets_just_past_each_limit():
+    spec, crossing = sizing.GAIN_TARGET, sizing.CROSSING_GAIN_TARGET
 
-    def trial(length):
-        return length, {"tt": {"gain": gains[length]}, "ss_hot": {"gain": target + 10}}
+    def corners(tt, ss_hot, ff_cold, crossings):
+        table = {"tt": {"gain": tt}, "ss_hot": {"gain": ss_hot}, "ff_cold": {"gain": ff_cold}}
+        table.update({f"cross{index}": {"gain": gain} for index, gain in enumerate(crossings)})
+        return table
 
-    assert sizing.shortest_load([16.0, 18.0, 20.0], trial)[0] == 18.0
+    assert sizing.meets_gain(corners(spec, spec + 1, spec + 1, [crossing, crossing + 1]))
+    assert not sizing.meets_gain(corners(spec - 0.001, spec + 1, spec + 1, [crossing]))
+    assert not sizing.meets_gain(corners(spec + 1, spec + 1, spec - 0.001, [crossing]))
+    assert not sizing.meets_gain(corners(spec + 1, spec + 1, spec + 1, [crossing - 0.001, crossing + 1]))
+    assert not sizing.meets_gain(corners(spec + 1, spec + 1, spec + 1, [crossing + 1, crossing - 0.001]))
+    with pytest.raises(ValueError):
+        sizing.meets_gain({"tt": {"gain": 20.0}})
+
+
+def test_shortest_load_takes_the_first_that_meets():
+    passing = {16.0: False, 18.0: True, 20.0: True}
+    lengths = [16.0, 18.0, 20.0]
+    assert sizing.shortest_load(lengths, lambda length: (length, length), lambda length: passing[length])[0] == 18.0
     with pytest.raises(RuntimeError):
-        sizing.shortest_load([16.0], trial)
+        sizing.shortest_load([16.0], lambda length: (length, length), lambda length: passing[length])
 
 
 def test_sizing_file_agrees_with_generator(capsys):

@@ -6,6 +6,7 @@ import json
 import math
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,9 +17,18 @@ EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 REPORT = ROOT / "doc" / "comparator_crossings.md"
 SIGNOFF_REPORT = ROOT / "build" / "signoff" / "adc_core" / "report.json"
 
-NOISE_LIMIT_MV = 0.5
-OFFSET_BAND_MV = 9.0
-DECISION_LIMIT_NS = 10.0
+LIMITS = ROOT / "signoff" / "adc_core.limits.toml"
+
+
+def spec_limit(name, path=LIMITS):
+    """The max of one row of the locked specification."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+    return float(rows[name]["max"])
+
+
+NOISE_LIMIT_MV = spec_limit("comparator_noise")
+OFFSET_BAND_MV = spec_limit("comparator_offset_3sigma")
+DECISION_LIMIT_NS = spec_limit("decision_time")
 
 
 def measure(corner, netlist):
@@ -76,7 +86,7 @@ def report(results, offset_sigma_mv, netlist):
         f"from a tree at commit {commit()}, "
         f"from the extracted netlist {Path(netlist).name} written by `signoff extract`, with ngspice and "
         "the kit's models, without mismatch. Each bench runs once at every corner. The offset column is the systematic offset, and it is held "
-        f"against the 3-sigma band of 9 mV with the tt sigma of {offset_sigma_mv:.2f} mV from the sign-off run.",
+        f"against the 3-sigma band of {OFFSET_BAND_MV:g} mV with the tt sigma of {offset_sigma_mv:.2f} mV from the sign-off run.",
         "",
         "| corner | process | vdd (V) | temp (C) | passives | gain | noise (mV rms) | offset (mV) | decision (ns) | rows missed |",
         "|---|---|---|---|---|---|---|---|---|---|",

@@ -12,8 +12,9 @@ from codara.spice import CORNERS, CROSSINGS, header, run
 BOLTZMANN = 1.380649e-23
 IBIAS = 10e-6
 GAIN_FLOOR = 8.0
-# The target holds at the crossings too, where low poly resistance at 125 C costs about a quarter of the gain.
-GAIN_TARGET = 9.0
+GAIN_TARGET = 10.0
+# Low poly resistance at 125 C costs about a quarter of the gain, so the crossings have a target of their own.
+CROSSING_GAIN_TARGET = 9.0
 PREAMP_OFFSET_TARGET = 1.25e-3
 LATCH_OFFSET_SHARE = 0.75e-3
 DECISION_TARGET_NS = 3.0
@@ -73,13 +74,23 @@ def worst_gain(corners):
     return min(figures["gain"] for figures in corners.values())
 
 
-def shortest_load(lengths, trial, target=GAIN_TARGET):
-    """The first load length whose trial reaches the target gain at every corner."""
+def meets_gain(corners):
+    """True when the gain reaches its target at the three corners and at the crossings."""
+    spec = {name: figures for name, figures in corners.items() if name in CORNERS}
+    crossings = {name: figures for name, figures in corners.items() if name not in CORNERS}
+    if len(spec) != len(CORNERS):
+        raise ValueError("a corner of the specification was not characterised")
+    return worst_gain(spec) >= GAIN_TARGET and (not crossings or worst_gain(crossings) >= CROSSING_GAIN_TARGET)
+
+
+def shortest_load(lengths, trial, meets=meets_gain):
+    """The first load length whose trial reaches the gain targets."""
     for length in lengths:
         size, corners = trial(length)
-        if worst_gain(corners) >= target:
+        if meets(corners):
             return size, corners
-    raise RuntimeError(f"no load length reaches a gain of {target} at every corner")
+    raise RuntimeError(f"no load length reaches a gain of {GAIN_TARGET} at the corners "
+                       f"and {CROSSING_GAIN_TARGET} at the crossings")
 
 
 def initial():
@@ -226,7 +237,7 @@ def size_comparator(log=print):
         pelgrom_pair(latch_constant, latch["input"]["w"] * latch["input"]["nf"], latch["input"]["l"]) ** 2
         + pelgrom_pair(kit.threshold_constant(cross_n["model"], parameters), cross_n["w"] * cross_n["nf"], cross_n["l"]) ** 2
         + pelgrom_pair(kit.threshold_constant(cross_p["model"], parameters), cross_p["w"] * cross_p["nf"], cross_p["l"]) ** 2)
-    if sigma_latch / typical["gain"] > LATCH_OFFSET_SHARE:
+    if sigma_latch / worst_gain({name: corners[name] for name in CORNERS}) > LATCH_OFFSET_SHARE:
         raise RuntimeError("latch offset referred to the input exceeds its share")
     sigma_total = math.sqrt(sigma_pair ** 2 + sigma_load ** 2 + (sigma_latch / typical["gain"]) ** 2)
 

@@ -23,10 +23,10 @@ sizing-write:
 	$(PYTHON) -m codara.sizing --write
 
 devices:
-	$(PYTHON) -m codara.layout devices
+	$(PYTHON) -m codara.cells devices
 
 layout: devices
-	$(PYTHON) -m codara.layout layout
+	$(PYTHON) -m codara.cells layout
 
 # rewrite the generated xschem schematics from design/sizing.json
 schematics:

@@ -1,27 +1,22 @@
 # Device cells for layout
 
 box 0 0 0 0
-set root [file dirname [file dirname [file normalize [info script]]]]
-set folder [file join $root build devices]
-set listing [open [file join $folder devices.txt]]
+set listing [open devices.txt]
 
-# draw each listed device into its own cell
+# draw each listed device into its own cell, with the generator parameters that follow its model
 while {[gets $listing line] >= 0} {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    lassign $line cell model w l nf
-    puts "device $cell: $model w=$w l=$l nf=$nf"
+    set cell [lindex $line 0]
+    set model [lindex $line 1]
+    set params [lrange $line 2 end]
+    puts "device $cell: $model $params"
 
     load $cell -silent
     box 0 0 0 0
-    if {[string match "*__res_*" $model]} {
-        set params [list w $w l $l nx 1 guard 0]
-    } else {
-        set params [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 full_metal 1]
-    }
-    magic::gencell sky130::$model $cell\_device {*}$params
+    magic::gencell sky130::sky130_fd_pr__$model $cell\_device {*}$params
     select clear
-    gds write [file join $folder $cell.gds]
+    gds write $cell.gds
 }
 close $listing
 quit -noprompt

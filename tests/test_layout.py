@@ -7,7 +7,7 @@ import pytest
 
 from codara.blocks.circuit import load_sizing
 from codara.blocks.comparator import PORTS
-from codara.layout.comparator import build, build_devices
+from codara.cells.comparator import build, build_devices
 from codara.layout.geometry import layer
 from codara.primitives.diff_pair import centroid
 
@@ -20,15 +20,14 @@ def half_width_sizing():
 
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
-    # generate the fault's devices first so that the device list ends as the design's own
     folder = tmp_path_factory.mktemp("layout")
-    fault = half_width_sizing()
-    print("\ngenerating devices for the half-width pair")
-    build_devices(fault)
-    half = build(folder / "half_width.gds", fault)
-    print("generating devices for design/sizing.json")
-    build_devices()
-    return {"design": build(folder / "comparator.gds"), "half_width": half}
+    cells = {}
+    for case, sizing in (("design", None), ("half_width", half_width_sizing())):
+        devices = folder / case
+        print(f"\ngenerating devices for {case} in {devices}")
+        build_devices(sizing, devices)
+        cells[case] = build(folder / f"{case}.gds", sizing, devices)
+    return cells
 
 
 def test_guard_ring_closed(layouts):

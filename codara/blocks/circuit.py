@@ -21,7 +21,9 @@ class Element:
 
     @property
     def kind(self):
-        return "res" if "__res_" in self.model else "mos"
+        if "__res_" in self.model:
+            return "res"
+        return "cap" if "__cap_" in self.model else "mos"
 
     @property
     def total_width(self):

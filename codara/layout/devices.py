@@ -22,6 +22,7 @@ STRIP_WIDTH = 0.26
 GATE_BAR_HEIGHT = 0.55
 SPLIT_LENGTH = 0.25
 COPY_GAP = 0.4
+CAP_COVERAGE = 20
 
 
 @dataclass
@@ -55,6 +56,8 @@ def cell_name(element):
     model = element.model.removeprefix(KIT)
     if element.kind == "res":
         return f"{model}_l{number(element.l)}"
+    if element.kind == "cap":
+        return f"{model}_w{number(element.w)}_l{number(element.l)}"
     return f"{model}_w{number(element.w)}_l{number(element.l)}_nf{element.nf}"
 
 
@@ -71,43 +74,58 @@ def core_name(element):
     return cell_name(replace(element, nf=1)) if split(element) else cell_name(element)
 
 
+def generator_parameters(element):
+    """Parameters of the kit's Magic generator for one drawn cell."""
+    if element.kind == "res":
+        return {"w": element.w, "l": element.l, "nx": 1, "guard": 0}
+    if element.kind == "cap":
+        # Cover a fifth of the plate with metal4, because the extraction adds a plate-to-plate
+        # capacitor that follows the metal4 drawn over the capm.
+        return {"w": element.w, "l": element.l, "nx": 1, "ny": 1, "ccov": CAP_COVERAGE}
+    nf = 1 if split(element) else element.nf
+    return {"w": element.w, "l": element.l, "nf": nf, "m": 1, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1}
+
+
 def device_list(elements):
-    """Distinct generated cells as (cell, model, w, l, nf), in first-use order."""
+    """Distinct generated cells as (cell, model, parameters), in first-use order."""
     seen = {}
     for element in elements:
-        nf = 1 if split(element) else element.nf
-        seen.setdefault(core_name(element), (element.model, element.w, element.l, nf))
-    return [(name, *entry) for name, entry in seen.items()]
+        seen.setdefault(core_name(element), (element.model, generator_parameters(element)))
+    return [(name, model, parameters) for name, (model, parameters) in seen.items()]
 
 
-def generate(elements, pdk_root):
-    DEVICES.mkdir(parents=True, exist_ok=True)
+def generate(elements, pdk_root, folder=DEVICES):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     entries = device_list(elements)
 
     # write the list that the Magic script reads
-    lines = [f"{name} {model} {w:g} {l:g} {nf}" for name, model, w, l, nf in entries]
-    (DEVICES / "devices.txt").write_text("\n".join(lines) + "\n")
-    for stale in DEVICES.glob("*.gds"):
+    lines = []
+    for name, model, parameters in entries:
+        words = " ".join(f"{key} {value:g}" for key, value in parameters.items())
+        lines.append(f"{name} {model.removeprefix(KIT)} {words}")
+    (folder / "devices.txt").write_text("\n".join(lines) + "\n")
+    for stale in folder.glob("*.gds"):
         stale.unlink()
 
     # run Magic in batch mode
-    print(f"devices: generating {len(entries)} cells with Magic")
+    print(f"devices: generating {len(entries)} cells with Magic in {folder}")
     rcfile = Path(pdk_root) / MAGICRC
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)]
-    result = subprocess.run(command, cwd=DEVICES, capture_output=True, text=True)
-    (DEVICES / "magic.log").write_text(result.stdout + result.stderr)
-    missing = [name for name, *_ in entries if not (DEVICES / f"{name}.gds").exists()]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "magic.log").write_text(result.stdout + result.stderr)
+    missing = [name for name, *_ in entries if not (folder / f"{name}.gds").exists()]
     if result.returncode or missing:
-        raise RuntimeError(f"Magic did not write {missing}, see {DEVICES / 'magic.log'}")
+        raise RuntimeError(f"Magic did not write {missing}, see {folder / 'magic.log'}")
     return entries
 
 
-def read_device(layout, name):
+def read_device(layout, name, folder=DEVICES):
     """Copy a generated device into `layout` as one flat cell."""
     if layout.has_cell(f"{name}_core"):
         return layout.cell(f"{name}_core")
     source = db.Layout()
-    source.read(str(DEVICES / f"{name}.gds"))
+    source.read(str(Path(folder) / f"{name}.gds"))
     top = source.top_cell()
     top.flatten(True)
     cell = layout.create_cell(f"{name}_core")
@@ -115,8 +133,8 @@ def read_device(layout, name):
     return cell
 
 
-def copies(layout, element):
-    single = read_device(layout, core_name(element))
+def copies(layout, element, folder):
+    single = read_device(layout, core_name(element), folder)
     pitch = snap(single.dbbox().width() + COPY_GAP)
     cell = layout.create_cell(f"{cell_name(element)}_copies")
     for index in range(element.nf):
@@ -124,8 +142,8 @@ def copies(layout, element):
     return cell
 
 
-def join_mos(layout, name, element):
-    core = copies(layout, element) if split(element) else read_device(layout, name)
+def join_mos(layout, name, element, folder=DEVICES):
+    core = copies(layout, element, folder) if split(element) else read_device(layout, name, folder)
     fingers = 2 * element.nf if split(element) else element.nf + 1
     bound = core.dbbox()
     width = snap(max(bound.width() + SLOT_GAP, SLOT_MIN))
@@ -172,8 +190,8 @@ def join_mos(layout, name, element):
     return device
 
 
-def join_res(layout, name):
-    core = read_device(layout, name)
+def join_res(layout, name, folder=DEVICES):
+    core = read_device(layout, name, folder)
     bound = core.dbbox()
     width = snap(max(bound.width() + 2.0, 3.4))
     shift = snap(width / 2 - bound.center().x)
@@ -190,10 +208,14 @@ def join_res(layout, name):
     return device
 
 
-def load_devices(layout, elements):
+def load_devices(layout, elements, folder=DEVICES):
     devices = {}
     for element in elements:
         name = cell_name(element)
-        if name not in devices:
-            devices[name] = join_res(layout, name) if element.kind == "res" else join_mos(layout, name, element)
+        if name in devices:
+            continue
+        if element.kind == "res":
+            devices[name] = join_res(layout, name, folder)
+        elif element.kind == "mos":
+            devices[name] = join_mos(layout, name, element, folder)
     return devices

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from codara import ROOT
 from codara.blocks.comparator import PORTS, comparator
-from codara.layout.devices import generate, load_devices
+from codara.layout.devices import DEVICES, generate, load_devices
 from codara.layout.geometry import label, rect, snap, via
 from codara.layout.placement import place_row
 from codara.layout.router import CHANNEL_MARGIN, TRACK_PITCH, Channel, Pin
@@ -49,8 +49,12 @@ def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
-def build_devices(sizing=None):
-    return generate(flatten(comparator(sizing)), pdk_root())
+def device_elements(sizing=None):
+    return flatten(comparator(sizing))
+
+
+def build_devices(sizing=None, folder=DEVICES):
+    return generate(device_elements(sizing), pdk_root(), folder)
 
 
 def groups(elements):
@@ -64,13 +68,13 @@ def groups(elements):
     return by_role, resistors, pmos, nmos
 
 
-def build(output=OUTPUT, sizing=None):
+def build(output=OUTPUT, sizing=None, folder=DEVICES):
     output = Path(output)
     elements = flatten(comparator(sizing))
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("comparator")
-    devices = load_devices(layout, elements)
+    devices = load_devices(layout, elements, folder)
     pair, resistors, pmos, nmos = groups(elements)
     nets = {net for element in elements for net in element.pins[:3]}
     print(f"layout: {len(elements)} elements, {len(devices)} device cells, {len(nets)} nets")

@@ -1,0 +1,1 @@
+"""Block layouts, placed and wired from the primitives"""

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock sizing sizing-write schematics devices layout netlists signoff test mc characterise clean
+.PHONY: all setup lock sizing sizing-write bridge schematics devices layout netlists signoff test mc characterise clean
 
 all: sizing layout netlists
 
@@ -20,6 +20,12 @@ sizing:
 	$(PYTHON) -m codara.sizing
 
 sizing-write:
+	$(PYTHON) -m codara.sizing --write
+
+# size the bridge again from the extracted cdac, after any change to the array's layout
+bridge: layout netlists
+	signoff extract signoff/adc_core.toml cdac
+	$(PYTHON) -m codara.sizing.parasitic
 	$(PYTHON) -m codara.sizing --write
 
 devices:
@@ -40,9 +46,10 @@ signoff: setup all
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
-# the offset test runs Monte Carlo on the drawn preamp, so the comparator is extracted first
+# the offset test runs Monte Carlo on the drawn preamp and the bridge test reads the cdac's
+# parasitics, so both are extracted first
 test: setup layout netlists
-	signoff extract signoff/adc_core.toml comparator
+	signoff extract signoff/adc_core.toml comparator cdac
 	$(PYTHON) -m pytest -v -s tests
 
 # Monte Carlo with 300 samples, outside CI

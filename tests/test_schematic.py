@@ -1,14 +1,15 @@
-"""Comparator schematic tests"""
+"""Comparator and capacitor DAC schematic tests"""
 
 import re
 import shutil
 
 import pytest
 
+from codara.blocks.cdac import cdac
 from codara.blocks.circuit import KIT
 from codara.blocks.comparator import comparator
 from codara.schematic import benches
-from codara.schematic.xschem import FOLDER, check_netlist, generate, netlist, parse_netlist, split_card
+from codara.schematic.xschem import FOLDER, check_netlist, generate, generate_cdac, netlist, parse_netlist, split_card
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +29,7 @@ def cards(path):
 
 
 def test_schematics_current(tmp_path):
-    written = generate(tmp_path) + benches.generate(tmp_path)
+    written = generate(tmp_path) + generate_cdac(tmp_path) + benches.generate(tmp_path)
     committed = sorted(path.name for path in FOLDER.glob("*.sch")) + sorted(path.name for path in FOLDER.glob("*.sym"))
     assert sorted(committed) == sorted(path.name for path in written), "xschem/ holds other schematics than the table"
     for path in written:
@@ -139,3 +140,26 @@ def test_netlist_fails_without_xschem(monkeypatch, tmp_path):
     print("netlisting with xschem off PATH")
     with pytest.raises(RuntimeError, match="xschem"):
         netlist(FOLDER, tmp_path)
+
+
+def test_cdac_netlist_matches_table(tmp_path):
+    path = netlist(FOLDER, tmp_path, log=print, cell="cdac")
+    print(f"checking {path}")
+    problems = check_netlist(path, cdac())
+    for problem in problems:
+        print(problem)
+    assert problems == []
+    units = [nodes for cell, nodes, params in cards(path) if nodes[-1] == KIT + "cap_mim_m3_1"]
+    assert len(units) == 130
+    assert all(float(params.get("mf", 1)) == 1 and float(params.get("m", 1)) == 1
+               for cell, nodes, params in cards(path))
+
+
+def test_cdac_check_catches_a_wrong_plate_order(tmp_path):
+    path = netlist(FOLDER, tmp_path, log=print, cell="cdac")
+    text = path.read_text().replace("Xcbridge_p_1 bridge_p top_p", "Xcbridge_p_1 top_p bridge_p")
+    assert text != path.read_text()
+    path.write_text(text)
+    problems = check_netlist(path, cdac())
+    print(problems)
+    assert len(problems) == 1

@@ -1,6 +1,8 @@
 """Comparator layout"""
 
+import json
 import os
+import re
 from pathlib import Path
 from dataclasses import replace
 
@@ -66,6 +68,33 @@ def groups(elements):
     pmos = [element for element in elements if "pfet" in element.model]
     nmos = [element for element in elements if "nfet" in element.model and not element.role.startswith("pair")]
     return by_role, resistors, pmos, nmos
+
+
+def corners(box):
+    return [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]
+
+
+def write_manifest(output, placed, ring):
+    """Matched halves and the ring that the geometry check measures, next to the GDS."""
+    halves = {half: [corners(each.box()) for each in placed if each.element.role == f"pair_{half}"]
+              for half in ("a", "b")}
+    manifest = {
+        "generated_by": "codara.cells.comparator",
+        "cell": "comparator",
+        "matched": [{"name": "input_pair", "layer": "gate", "halves": halves}],
+        "rings": [{"name": "comparator", "tap": "p", "box": corners(ring.inner)}],
+        "units": [],
+        "shielded": [],
+        "ground": "vss",
+        "bridges": [],
+    }
+    # keep each box on one line
+    text = json.dumps(manifest, indent=2)
+    text = re.sub(r"\[\s+([^\[\]{}]*?)\s+\]", lambda match: "[" + re.sub(r",\s+", ", ", match.group(1)) + "]", text)
+    path = output.with_name(f"{output.stem}.manifest.json")
+    path.write_text(text + "\n")
+    print(f"wrote {path}")
+    return path
 
 
 def build(output=OUTPUT, sizing=None, folder=DEVICES):
@@ -146,4 +175,5 @@ def build(output=OUTPUT, sizing=None, folder=DEVICES):
     layout.write(str(output))
     box = top.dbbox()
     print(f"wrote {output}: {box.width():.2f} x {box.height():.2f} um")
+    write_manifest(output, placed, ring)
     return layout, top, placed, ring, channel

@@ -4,7 +4,8 @@ import sys
 
 from codara import ROOT
 from codara.schematic import benches
-from codara.schematic.xschem import check_netlist, generate, netlist
+from codara.blocks.cdac import cdac
+from codara.schematic.xschem import check_netlist, generate, generate_cdac, netlist
 
 
 def log(text):
@@ -14,24 +15,25 @@ def log(text):
 def main(steps):
     # write schematics and symbols
     if "schematics" in steps:
-        for path in generate() + benches.generate():
+        for path in generate() + generate_cdac() + benches.generate():
             log(f"schematic: wrote {path.relative_to(ROOT)}")
 
     # netlist and compare with the table
     if "netlist" in steps:
-        try:
-            path = netlist(log=log)
-        except RuntimeError as error:
-            log(f"schematic: {error}")
-            return 1
-        log(f"schematic: wrote {path.relative_to(ROOT)}")
-        problems = check_netlist(path)
-        for problem in problems:
-            log(f"schematic: {problem}")
-        if problems:
-            log(f"schematic: {len(problems)} differences between the netlist and the circuit table")
-            return 1
-        log("schematic: netlist agrees with the circuit table")
+        for cell, table in (("comparator", None), ("cdac", cdac)):
+            try:
+                path = netlist(log=log, cell=cell)
+            except RuntimeError as error:
+                log(f"schematic: {error}")
+                return 1
+            log(f"schematic: wrote {path.relative_to(ROOT)}")
+            problems = check_netlist(path, table() if table else None)
+            for problem in problems:
+                log(f"schematic: {problem}")
+            if problems:
+                log(f"schematic: {len(problems)} differences between the {cell} netlist and the circuit table")
+                return 1
+            log(f"schematic: {cell} netlist agrees with the circuit table")
 
         # testbench decks
         try:

@@ -5,14 +5,32 @@ import json
 import sys
 
 from codara.blocks.circuit import SIZING
+from codara.sizing.cdac import size_cdac
 from codara.sizing.comparator import size_comparator
+from codara.sizing.parasitic import REPORT
 
-GENERATOR = "python3 -m codara.sizing --write (codara/sizing/comparator.py)"
+GENERATOR = "python3 -m codara.sizing --write (codara/sizing/comparator.py, codara/sizing/cdac.py)"
+
+
+def bridge_parasitic(path=REPORT):
+    """C_p in fF and where it came from, zero until the cdac has been extracted."""
+    if not path.is_file():
+        return 0.0, "no extraction yet"
+    found = json.loads(path.read_text())
+    source = f"design/{path.name}, from {found['netlist']} (sha256 {found['netlist_sha256'][:12]})"
+    return float(found["c_p_fF"]), source
+
+
+def log(text):
+    print(f"sizing: {text}", flush=True)
 
 
 def build():
-    size, figures = size_comparator(log=lambda text: print(f"sizing: {text}", flush=True))
-    return {"generated_by": GENERATOR, "comparator": size, "comparator_figures": figures}
+    size, figures = size_comparator(log=log)
+    c_p, source = bridge_parasitic()
+    cdac, cdac_figures = size_cdac(c_p, source, log=log)
+    return {"generated_by": GENERATOR, "comparator": size, "comparator_figures": figures,
+            "cdac": cdac, "cdac_figures": cdac_figures}
 
 
 def main():

@@ -1,0 +1,1 @@
+"""Checks on built layouts and netlists"""

@@ -1,0 +1,137 @@
+"""Bridge node parasitic tests"""
+
+import hashlib
+import json
+
+import pytest
+
+from codara.sizing import parasitic
+
+UNIT = 75.645e-15
+
+# P side: 10 + 2.5 + 3 fF of C_p, 1.41 + 0.5 + 0.25 fF to the LSB plates and dummy, 0.714 fF to the top plate
+# N side: 20 + 1.5 fF of C_p, 1.41 fF to an LSB plate, 0.3 fF to the top plate
+NETLIST = """* cdac, extracted by Magic
+.subckt cdac top_p top_n vss
+X0 bridge_p bottom_p0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+X1 bridge_p dummy_p sky130_fd_pr__cap_mim_m3_1 w=6
++ l=6
+X2 top_p bridge_p sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
+C3 bridge_n bottom_n0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XC4 top_n bridge_n sky130_fd_pr__cap_mim_m3_1 w = 4.27 l = {4.27} mult=1
+Cw0 bridge_p untied_substrate 10f
+Cw1 vss bridge_p 2.5e-15
+Cw2 bridge_p bottom_p0 1.41f ; plate term
+Cw3 bottom_p4 bridge_p 0.5fF
+Cw4 bridge_p dummy_p 250a
+Cw5 bridge_p top_p 0.7141f
+Cw6 bridge_p
++ bottom_p7 0.003p
+Cw7 bridge_n untied_substrate 20000a
+Cw8 bottom_n5 bridge_n c=1.5f
+Cw9 bridge_n bottom_n3 1.41f
+Cw10 top_n bridge_n 0.3f
+Cw11 top_p vss 50f
+Rsubstrate untied_substrate 0 1m
+.ends cdac
+"""
+
+
+def write(tmp_path, text, name="cdac.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_values_with_scale_suffixes():
+    for word, farads in (("1.23f", 1.23e-15), ("2.5pF", 2.5e-12), ("4e-15", 4e-15), ("20000a", 2e-14),
+                         ("3m", 3e-3), ("1meg", 1e6), ("'1.5f'", 1.5e-15), ("{0.5n}", 0.5e-9), ("7u", 7e-6)):
+        assert parasitic.value(word) == pytest.approx(farads, rel=1e-12), word
+    for word in ("1.2.3f", "1.23x", "f", "1.23fff", ""):
+        with pytest.raises(ValueError):
+            parasitic.value(word)
+
+
+def test_hand_netlist(tmp_path):
+    found = parasitic.figures(write(tmp_path, NETLIST), UNIT)
+    print(json.dumps(found["sides"], indent=1))
+    p, n = found["sides"]["p"], found["sides"]["n"]
+    assert p["c_p_fF"] == pytest.approx(15.5, abs=1e-6)
+    assert p["excluded_fF"] == pytest.approx({"lsb_plates": 2.16, "top_plate": 0.7141}, abs=1e-6)
+    assert p["by_net_fF"] == pytest.approx({"untied_substrate": 10.0, "vss": 2.5, "bottom_p7": 3.0}, abs=1e-6)
+    assert p["mim_count"] == 3
+    assert n["c_p_fF"] == pytest.approx(21.5, abs=1e-6)
+    assert n["excluded_fF"] == pytest.approx({"lsb_plates": 1.41, "top_plate": 0.3}, abs=1e-6)
+    assert n["c_p_units"] == pytest.approx(21.5 / 75.645, abs=1e-4)
+    assert (found["c_p_fF"], found["c_p_side"]) == (pytest.approx(21.5), "n")
+
+
+def test_net_pair_in_either_order(tmp_path):
+    base = NETLIST.replace("Cw11 top_p vss 50f\n", "")
+    forward = base.replace(".ends", "Cx bridge_p vss 4f\nCy bridge_p bottom_p1 2f\nCz bridge_n top_n 1f\n.ends")
+    backward = base.replace(".ends", "Cx vss bridge_p 4f\nCy bottom_p1 bridge_p 2f\nCz top_n bridge_n 1f\n.ends")
+    one = parasitic.figures(write(tmp_path, forward, "forward.spice"), UNIT)
+    other = parasitic.figures(write(tmp_path, backward, "backward.spice"), UNIT)
+    assert one["sides"] == other["sides"]
+    assert one["sides"]["p"]["c_p_fF"] == pytest.approx(19.5, abs=1e-6)
+    assert one["sides"]["p"]["excluded_fF"]["lsb_plates"] == pytest.approx(4.16, abs=1e-6)
+    assert one["sides"]["n"]["excluded_fF"]["top_plate"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_larger_side_in_either_order(tmp_path):
+    for larger, extra in (("p", "Ce bridge_p vss 30f\n"), ("n", "Ce bridge_n vss 30f\n")):
+        found = parasitic.figures(write(tmp_path, NETLIST.replace(".ends", extra + ".ends"), f"{larger}.spice"), UNIT)
+        print(f"{larger} larger: P {found['sides']['p']['c_p_fF']} fF, N {found['sides']['n']['c_p_fF']} fF")
+        assert found["c_p_side"] == larger
+        assert found["c_p_fF"] == max(side["c_p_fF"] for side in found["sides"].values())
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        parasitic.figures(tmp_path / "absent.spice", UNIT)
+
+
+@pytest.mark.parametrize("change", [
+    ("Cw0 bridge_p untied_substrate 10f", "Cw0 bridge_p untied_substrate 1.0.0f"),
+    ("Cw0 bridge_p untied_substrate 10f", "Cw0 bridge_p 10f"),
+    ("Cw0 bridge_p untied_substrate 10f", "Cw0 bridge_p untied_substrate 10f ic=1"),
+    ("Cw0 bridge_p untied_substrate 10f", "V1 bridge_p untied_substrate 10"),
+    ("Rsubstrate untied_substrate 0 1m", "Rsubstrate untied_substrate 0 1mx"),
+    ("X0 bridge_p bottom_p0 sky130_fd_pr__cap_mim_m3_1", "X0 bridge_p bottom_p0 unit_cell"),
+    (".ends cdac", ".ends cdac\n.subckt other a b\n.ends other"),
+    (".ends cdac", ""),
+    ("* cdac, extracted by Magic", "+ w=1"),
+    ("* cdac, extracted by Magic", ".include other.spice"),
+])
+def test_garbled_netlist_fails(tmp_path, change):
+    old, new = change
+    path = write(tmp_path, NETLIST.replace(old, new))
+    with pytest.raises(ValueError) as error:
+        parasitic.figures(path, UNIT)
+    print(f"{new!r}: {error.value}")
+
+
+@pytest.mark.parametrize("change", [
+    ("bridge_n", "bridge_m"),
+    ("Cw7 bridge_n untied_substrate 20000a", "Cw7 bridge_n untied_substrate 20000a\nR9 bridge_n middle 10"),
+    ("Cw7 bridge_n untied_substrate 20000a",
+     "Cw7 bridge_n untied_substrate 20000a\nM1 bridge_n g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15"),
+])
+def test_bridge_net_missing_or_touched_by_other_devices_fails(tmp_path, change):
+    old, new = change
+    with pytest.raises(ValueError) as error:
+        parasitic.figures(write(tmp_path, NETLIST.replace(old, new)), UNIT)
+    print(f"{new!r}: {error.value}")
+
+
+def test_command_writes_the_report(tmp_path, capsys):
+    netlist = write(tmp_path, NETLIST)
+    output = tmp_path / "cdac_parasitic.json"
+    assert parasitic.main([str(netlist), "--output", str(output)]) == 0
+    report = json.loads(output.read_text())
+    print(capsys.readouterr().out)
+    assert report["generated_by"].startswith("python3 -m codara.sizing.parasitic")
+    assert report["netlist_sha256"] == hashlib.sha256(netlist.read_bytes()).hexdigest()
+    assert report["netlist"] == str(netlist.resolve())
+    assert report["c_p_fF"] == pytest.approx(21.5)
+    assert report["unit_fF"] == pytest.approx(75.645)

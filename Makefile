@@ -27,6 +27,7 @@ bridge: layout netlists
 	signoff extract signoff/adc_core.toml cdac
 	$(PYTHON) -m codara.sizing.parasitic
 	$(PYTHON) -m codara.sizing --write
+	$(MAKE) layout netlists
 
 devices:
 	$(PYTHON) -m codara.cells devices

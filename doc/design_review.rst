@@ -60,8 +60,10 @@ Findings on the plan
      - Each bridge is drawn as two equal MIMs in parallel, placed
        point-symmetric about the array centre. The sizing report gives the
        bridge ratio at the capacitance corners as well.
-     - Capacitor DAC and geometry check: the geometry bench on cdac, and a
-       geometry unit test with a bridge larger than a unit.
+     - The geometry bench on the comparator and the cdac (centroid row), and
+       ``tests/test_geometry.py::test_bridge_larger_than_a_unit``, in which
+       one large bridge a side misses the limit and two halves at b and -b
+       meet it.
    * - 4
      - The LSB top plate swings outside the rails. At code 991 (vinp 1.744 V,
        vinn 0.056 V) the two LSB top plates reach -0.81 V and 2.56 V in the MSB
@@ -71,9 +73,12 @@ Findings on the plan
      - major
      - The bridge node carries no switch and no diffusion. Only capacitors
        touch it, and every bench sets its initial condition.
-     - Conversion bench: codes 991 and 992 at every corner (1 and 1022
-       outside CI), and a check that the bridge nets of the extracted netlist
-       reach capacitors only.
+     - The figure bridge_node_devices of the geometry bench, held to 0 on the
+       extracted cdac by
+       ``tests/test_cdac_geometry.py::test_bridge_nodes_touch_capacitors_only``
+       and checked on small netlists in
+       ``tests/test_geometry.py::test_bridge_node_devices``. The conversion
+       bench at codes 991 and 992 comes with the whole core.
    * - 5
      - The MSB trial had 5 ns to settle while every later trial had 16 ns.
        With a reference path resistance ratio of 3.26 at ss_hot, the P and N
@@ -156,8 +161,10 @@ Findings on the plan
      - A shielded route is the top-plate net's metal4 outside the capm shapes
        of its own units. A separate check keeps the metal4 over each capm
        within that unit.
-     - Geometry check: unit tests in which a shielded two-unit array gives 0
-       and the same array without its metal3 strip gives 1.
+     - ``tests/test_cap_array.py::test_shield_strip``, in which a two-unit
+       array drawn by the unit-array placer gives 0 and the same array
+       without the metal3 under its track gives 1, and the fault
+       cdac_shield_removed, which the shields row catches.
    * - 12
      - A stretch row in ``signoff/pending`` makes sign-off fail. signoff
        rejects a pending row under which nothing fails, and a stretch row never
@@ -171,6 +178,76 @@ Findings on the plan
        or a stale ``unbuilt`` row.
 
 Two findings on the preamp loads were merged into finding 8.
+
+Findings on the capacitor DAC plan
+----------------------------------
+
+After the comparator was built, the plan's capacitor DAC, geometry check and
+linearity parts were worked through once more with small ngspice decks on the
+kit's models and a numpy model of the split DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A correct array that passes the kit's DRC fails the shield check. The
+       kit keeps other metal3 1.2 um away from a MIM bottom plate, so every
+       top-plate exit crosses at least 1.2 um of metal4 with no metal3 below
+       it, and each of the 130 exits would count as a missing shield.
+     - major
+     - A unit's keep-out zone (its bottom plate grown by 1.2 um) counts as part
+       of the unit. Shields are needed beyond it, and no bottom-plate route may
+       enter the zone of another unit.
+     - ``tests/test_cap_array.py::test_shield_strip`` on an array from the
+       placer (the same two-unit array passed the kit's DRC in a scratch
+       signoff run), and ``tests/test_geometry.py::test_shields`` for routes
+       in a foreign zone.
+   * - 14
+     - The bridge's plate edges drift at the capacitance corners. The kit
+       moves every edge by 0.055, 0.15 or 0.245 um, so two 4.27 um halves
+       beside 6 um units change their ratio by about -1.2 % and +1.2 %, about
+       0.37 LSB at every array boundary with opposite signs at the two
+       corners. With a 3.5 um unit and 1.5 units of C_p, dnl_corners reached
+       0.82 LSB at ff_cold.
+     - major
+     - The sizing adds the edge drift and the C_p drift and chooses the unit,
+       the halves and the C_p limit from the sum, with margin.
+     - ``tests/test_sizing_cdac.py`` against hand figures for the edge drift
+       and the boundary DNL. dnl_corners comes with the linearity bench.
+   * - 15
+     - CI did not fit 2 cores. The three geometry faults were each budgeted as
+       an extraction and the schematic linearity runs were missing, about 130
+       core-minutes in all.
+     - major
+     - The DNL faults fail dnl_corners in three runs each, and the 30
+       schematic samples run in ``make mc`` only.
+     - The step times that ``.ci/run`` prints, in the README. The three
+       geometry faults took about 6 s each in the 8-core run.
+   * - 16
+     - The centroid construction contradicted the twin rule. A P unit at the
+       centre, or a P pair at x and -x, leaves no free site for its N twin.
+     - minor
+     - P takes sites that sum to zero with no two opposite, N takes their
+       negatives, the centre is a dummy, and each bridge has its own pair of
+       sites at b and -b.
+     - ``tests/test_cdac_layout.py``, which checks N against P site by site,
+       that no site is shared, that the P sites sum to zero with no two
+       opposite, and where the bridge halves sit, and the centroid row of the
+       geometry bench with the fault cdac_unit_swapped.
+   * - 17
+     - The input weight was never measured. A model that takes full scale
+       from the bit weights alone moves every code centre by
+       (c - 511.5)/1024 LSB, about 0.47 LSB at codes 31 and 991.
+     - minor
+     - A twelfth analysis drives every bottom plate together and gives the
+       input weight, from which the model takes full scale.
+     - The linearity bench, which is not built yet.
 
 Cases from a second review
 --------------------------

@@ -40,8 +40,10 @@ MSB_COLUMNS = {1: (-4, 4, -5, 5, -6, 6), 2: (-4, 4, -5, 5, -6, 6), 3: (0, -4, 4,
 # bridge halves in row 0, each side's pair at b and -b
 BRIDGE_COLUMNS = {"p": (-1, 1), "n": (-2, 2)}
 
-# bridge-node links through the channels between LSB rows, and the P links' N twins
-LINKS_P = (((2, 2), (2, 3)), ((2, 4), (2, 5)))
+# bridge-node links, lower site first: through the channels between LSB rows (the P links and
+# their N twins), and from each bridge half to the LSB unit next to it
+LINKS = (((2, 2), (2, 3)), ((2, 4), (2, 5)), ((-2, -3), (-2, -2)), ((-2, -5), (-2, -4)),
+         ((-1, 0), (-1, 1)), ((1, 0), (1, 1)), ((-2, -1), (-2, 0)), ((2, -1), (2, 0)))
 
 
 def sites():
@@ -69,58 +71,38 @@ def exits_up(side, row):
     return (abs(row) % 2 == 1) == (side == "p")
 
 
-def half_cell(layout, unit_size, half, folder):
-    elements = [Element("unit", MIM, ("a", "b"), unit_size, unit_size),
-                Element("half", MIM, ("a", "b"), half, half)]
+def unit_cells(layout, sizing, folder):
+    """The unit and the bridge half as drawn by the kit's generator."""
+    size = sizing["cdac"]
+    elements = [Element("unit", MIM, ("a", "b"), size["unit_um"], size["unit_um"]),
+                Element("half", MIM, ("a", "b"), size["bridge_half_um"], size["bridge_half_um"])]
     return [UnitCell.read(read_device(layout, cell_name(element), folder)) for element in elements]
 
 
 def device_elements(sizing=None):
-    return [element for element in cdac(sizing)[0].elements]
+    return list(cdac(sizing)[0].elements)
 
 
 def build_devices(sizing=None, folder=FOLDER):
     return generate(device_elements(sizing), pdk_root(), folder)
 
 
-class Plan:
-    """Units, channels and wires of the array, in um, centred on the centre site's capm."""
-
-    def __init__(self, layout, top, sizing, folder):
-        size = (sizing or load_sizing())["cdac"]
-        self.unit, self.half = half_cell(layout, size["unit_um"], size["bridge_half_um"], folder)
-        self.layout = layout
-        self.top = top
-        plate = self.unit.plate
-        self.wire_count = 0
-        self.sites = sites()
-        self.pitch_y = None
-        self.grid = None
-        self.plate = plate
-
-    def channel_bounds(self, row):
-        """Plane of the channel above `row`."""
-        bottom = self.grid.origin((0, row)).y + self.plate.top + KEEP_OUT
-        top = self.grid.origin((0, row + 1)).y + self.plate.bottom - KEEP_OUT
-        return snap(bottom), snap(top)
-
-
-def place(plan, top):
-    grid = plan.grid
+def place(grid, top, unit, half, site_map):
+    """Every site of the array and its dummy ring, with the bridge halves in row 0."""
     ring = COLUMNS + 1
     placed = {}
     for column in range(-ring, ring + 1):
         for row in range(-ROWS - 1, ROWS + 2):
             site = (column, row)
-            if site in plan.sites:
-                side, top_net, bottom_net = plan.sites[site]
-                placed[site] = grid.place(top, site, plan.unit, top_net, bottom_net, side)
-            elif row == 0 and any(column in columns for columns in BRIDGE_COLUMNS.values()):
-                side = next(key for key, columns in BRIDGE_COLUMNS.items() if column in columns)
-                placed[site] = grid.place(top, site, plan.half, f"bridge_{side}", f"top_{side}",
-                                          f"bridge_{side}")
+            bridge = [side for side, columns in BRIDGE_COLUMNS.items() if row == 0 and column in columns]
+            if site in site_map:
+                side, top_net, bottom_net = site_map[site]
+                placed[site] = grid.place(top, site, unit, top_net, bottom_net, side)
+            elif bridge:
+                side = bridge[0]
+                placed[site] = grid.place(top, site, half, f"bridge_{side}", f"top_{side}", f"bridge_{side}")
             else:
-                placed[site] = grid.place(top, site, plan.unit, "vss", "vss", "dummy")
+                placed[site] = grid.place(top, site, unit, "vss", "vss", "dummy")
     return placed
 
 
@@ -130,24 +112,22 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("cdac")
-    plan = Plan(layout, top, sizing, folder)
-    unit = plan.unit
+    unit, half = unit_cells(layout, sizing, folder)
+    site_map = sites()
     ring = COLUMNS + 1
 
     # taps per channel set the row pitch
     taps = {}
-    for (column, row), (side, top_net, bottom_net) in plan.sites.items():
+    for (column, row), (side, top_net, bottom_net) in site_map.items():
         channel = row if row > 0 else row - 1
         taps.setdefault(channel, set()).add(bottom_net)
     wires = max(len(nets) for nets in taps.values())
     plane = max(4.5, 0.3 + wires * cap_array.WIRE_PITCH)
     pitch_y = snap(unit.plate.height() + 2 * KEEP_OUT + plane)
-    plan.grid = UnitGrid(PITCH_X, pitch_y, unit)
-    print(f"cdac: unit {unit.capm.width():.2f} um, half {plan.half.capm.width():.2f} um, "
+    grid = UnitGrid(PITCH_X, pitch_y, unit)
+    print(f"cdac: unit {unit.capm.width():.2f} um, half {half.capm.width():.2f} um, "
           f"pitch {PITCH_X} x {pitch_y} um, {wires} metal2 wires at most in a channel")
-
-    placed = place(plan, top)
-    grid = plan.grid
+    placed = place(grid, top, unit, half, site_map)
 
     # outline of the array, the spines beside it and the buses outside them
     left = grid.origin((-ring, 0)).x + unit.plate.left - KEEP_OUT
@@ -162,9 +142,11 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
     rect(top, "met3", spine_left[0], low, spine_right[1], bottom_edge)
     rect(top, "met3", spine_left[0], top_edge, spine_right[1], high)
 
+    # one channel above every row but the top ring row, its plane clear of both rows' zones
     channels = {}
     for row in range(-ROWS - 1, ROWS + 1):
-        bottom, top_y = plan.channel_bounds(row)
+        bottom = snap(grid.origin((0, row)).y + unit.plate.top + KEEP_OUT)
+        top_y = snap(grid.origin((0, row + 1)).y + unit.plate.bottom - KEEP_OUT)
         channels[row] = Channel(f"channel {row}/{row + 1}", bottom, top_y, spine_left[0], spine_right[1])
     for channel in channels.values():
         channel.ground_span = (spine_left[1], spine_right[0])
@@ -173,11 +155,7 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
         return channels[site[1] if up else site[1] - 1]
 
     # links between bridge-node units and through the bridge halves
-    links = list(LINKS_P) + [((-a[0], -a[1]), (-b[0], -b[1])) for a, b in LINKS_P]
-    links = [(low_site, high_site) if low_site[1] < high_site[1] else (high_site, low_site)
-             for low_site, high_site in links + [((-1, 0), (-1, 1)), ((1, 0), (1, 1)),
-                                                 ((-2, -1), (-2, 0)), ((2, -1), (2, 0))]]
-    for lower, upper in links:
+    for lower, upper in LINKS:
         a, b = placed[lower], placed[upper]
         if a.top != b.top:
             raise RuntimeError(f"link {lower} to {upper} joins {a.top} and {b.top}")
@@ -188,7 +166,6 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
         channels[lower[1]].cross(x)
 
     # top-plate exits of the units
-    landings = {row: [] for row in channels}
     for site, each in placed.items():
         if each.role == "dummy":
             continue
@@ -210,13 +187,12 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
         else:
             cap_array.vertical(top, x, channel.track - cap_array.STRIP / 2, strip.bottom + 0.1)
         channel.land(x, "below" if up else "above", net)
-        landings[channel_index(channels, channel)].append((x, net))
 
     # one net on each channel's track: bridge nodes locally, MSB top plates out to the spines
     spine_x = {"left": snap((spine_left[0] + spine_left[1]) / 2), "right": snap((spine_right[0] + spine_right[1]) / 2)}
     spines = {}
     for row, channel in channels.items():
-        found = landings[row]
+        found = [(x, net) for x, _, net in channel.exits]
         if not found:
             continue
         nets = {net for _, net in found}
@@ -299,7 +275,7 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
     for net, y in edge_track.items():
         rect(top, "met4", spine_x["left"] - cap_array.STRIP / 2, y - cap_array.STRIP / 2,
              spine_x["right"] + cap_array.STRIP / 2, y + cap_array.STRIP / 2)
-        cap_array_label(top, net, y)
+        label(top, "met4", net, 0.0, y, 0.4, 0.4)
     for (net, end), ys in spines.items():
         ys = ys + [edge_track[net]]
         cap_array.vertical(top, spine_x[end], min(ys) - cap_array.STRIP / 2, max(ys) + cap_array.STRIP / 2)
@@ -329,14 +305,6 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
     box = top.dbbox()
     print(f"cdac: wrote {output}: {box.width():.2f} x {box.height():.2f} um")
     return layout, top, placed, channels
-
-
-def cap_array_label(top, net, y):
-    label(top, "met4", net, 0.0, y, 0.4, 0.4)
-
-
-def channel_index(channels, channel):
-    return next(row for row, each in channels.items() if each is channel)
 
 
 def outward(channel, net, xs, spine_x):

@@ -78,7 +78,7 @@ Each side is a split DAC of two 5-bit arrays of 6 um square MIM units (cap_mim_m
 
 ### Sizing
 
-`codara/sizing/cdac.py` reads the MIM's area and edge capacitance at the three capacitance corners and its mismatch constant from the kit's model files, and takes the smallest unit on a 0.5 um grid that meets three bounds.
+`codara/sizing/cdac.py` reads the MIM's area and edge capacitance at the three capacitance corners and its mismatch constant from the kit's model files, and takes the smallest unit on a 0.5 um grid that meets three bounds. The figures in this section are the ones that `make bridge` wrote into `design/sizing.json` and `design/cdac_parasitic.json` from the layout of commit d9d1675.
 
 | bound | rule | least unit |
 |---|---|---|

@@ -6,10 +6,10 @@ import klayout.db as db
 import pytest
 
 from codara.blocks.circuit import KIT, Element
-from codara.cells.comparator import pdk_root
+from codara.spice import pdk_root
 from codara.checks import geometry
 from codara.layout.devices import cell_name, generate, read_device
-from codara.layout.geometry import label, layer, rect
+from codara.layout.geometry import label, layer
 from codara.primitives import cap_array
 from codara.primitives.cap_array import KEEP_OUT, Channel, Segment, UnitCell, UnitGrid
 

@@ -6,14 +6,14 @@ from pathlib import Path
 import klayout.db as db
 
 from codara import ROOT
-from codara.blocks.cdac import BRIDGE_HALVES, MIM, PORTS, cdac, side_units
+from codara.blocks.cdac import MIM, cdac, side_units
 from codara.blocks.circuit import Element, load_sizing
-from codara.cells.comparator import pdk_root
 from codara.layout.devices import DEVICES, cell_name, generate, read_device
 from codara.layout.geometry import label, rect, snap, stack
 from codara.primitives import cap_array
 from codara.primitives.cap_array import KEEP_OUT, Channel, Segment, UnitCell, UnitGrid
 from codara.primitives.guard_ring import guard_ring
+from codara.spice import pdk_root
 
 OUTPUT = ROOT / "build" / "gds" / "cdac.gds"
 FOLDER = DEVICES / "cdac"

@@ -1,7 +1,6 @@
 """Comparator layout"""
 
 import json
-import os
 import re
 from pathlib import Path
 from dataclasses import replace
@@ -16,6 +15,7 @@ from codara.layout.placement import place_row
 from codara.layout.router import CHANNEL_MARGIN, TRACK_PITCH, Channel, Pin
 from codara.primitives import diff_pair
 from codara.primitives.guard_ring import guard_ring, tap_strip
+from codara.spice import pdk_root
 
 OUTPUT = ROOT / "build" / "gds" / "comparator.gds"
 GROUP_GAP = 3.0
@@ -45,10 +45,6 @@ def flatten(cells):
             pins = tuple(mapping.get(net, f"{instance.name}_{net}") for net in element.pins)
             elements.append(replace(element, name=f"{instance.name}_{element.name}", pins=pins))
     return elements
-
-
-def pdk_root():
-    return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 def device_elements(sizing=None):

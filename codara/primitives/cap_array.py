@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from codara.layout.geometry import boxes, label, rect, snap
+from codara.layout.geometry import boxes, rect, snap
 
 # kit spacings around a MIM bottom plate and the wires drawn here
 KEEP_OUT = 1.2

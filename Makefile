@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock sizing sizing-write bridge schematics devices layout netlists signoff test mc characterise clean
+.PHONY: all setup lock sizing sizing-write bridge schematics devices layout netlists signoff test mc plots characterise clean
 
 all: sizing layout netlists
 
@@ -23,11 +23,11 @@ sizing-write:
 	$(PYTHON) -m codara.sizing --write
 
 # size the bridge again from the extracted cdac, after any change to the array's layout
-bridge: layout netlists
+bridge: schematics layout netlists
 	signoff extract signoff/adc_core.toml cdac
 	$(PYTHON) -m codara.sizing.parasitic
 	$(PYTHON) -m codara.sizing --write
-	$(MAKE) layout netlists
+	$(MAKE) schematics layout netlists
 
 devices:
 	$(PYTHON) -m codara.cells devices
@@ -53,9 +53,15 @@ test: setup layout netlists
 	signoff extract signoff/adc_core.toml comparator cdac
 	$(PYTHON) -m pytest -v -s tests
 
-# Monte Carlo with 300 samples, outside CI
+# Monte Carlo outside CI: 300 offset samples, and the schematic linearity rows over 30 samples
 mc: all
 	signoff sim signoff/adc_core.toml comparator_offset --samples 300
+	$(PYTHON) -m codara.analysis.acceptance --samples 30
+
+# DNL, INL and spectrum plots into doc/figures from the linearity runs of the last make signoff,
+# with LABEL naming that run
+plots:
+	$(PYTHON) -m codara.analysis.plots --label "$(LABEL)"
 
 # comparator at the corner crossings, outside CI, after make signoff
 characterise:

@@ -35,8 +35,11 @@ Findings on the plan
      - The weights are measured at balance by an ``.ac`` source on vref over
        eleven DAC words, with the floating nodes held at vcm through 1 Tohm
        bench resistors.
-     - Capacitor DAC: a linearity unit test on ideal capacitors with the real
-       preamp, which must give a DNL under 0.05 LSB.
+     - ``tests/test_weights.py::test_ideal_capacitors_with_the_real_comparator``,
+       which runs the linearity bench's weight deck on ideal capacitors with
+       the schematic comparator on the top plates and holds the DNL under
+       0.05 LSB (it reads 0.00000 LSB), and the planted faults
+       msb_unit_missing and bridge_unit_large, which both fail dnl_corners.
    * - 2
      - The CI budget did not fit. Loading the kit's models takes 4 s and a
        500 ns transient of the extracted core about 50 s of one core. The
@@ -101,8 +104,10 @@ Findings on the plan
      - Both dummies are at ground from the end of track onward, in every
        trial. The bench also measures the offset at one known code and passes
        it to the behavioural model.
-     - Conversion bench, and a test of the transition levels of the
-       behavioural model.
+     - ``tests/test_sar.py::test_ideal_transitions_sit_on_the_half_lsb_grid``,
+       which puts the 511 to 512 transition of the model at +LSB/2 with both
+       dummies at ground. The linearity bench prints the DAC's offset at code
+       512 (offset_lsb). The conversion bench is not built yet.
    * - 7
      - ``inoise_total`` integrates a flat input-referred density and grows
        with the stop frequency. For one lvt preamp at tt it read 0.39, 0.66,
@@ -141,8 +146,9 @@ Findings on the plan
      - C_p is kept under 1.5 units. The specification carries dnl_corners,
        inl_corners and sndr_corners, which run at every corner without
        mismatch, and low_margin_corners and high_margin_corners for the ROM.
-     - Capacitor DAC: the linearity bench at ss_hot and ff_cold on the
-       extracted core.
+     - The dnl_corners, inl_corners and sndr_corners rows of the linearity
+       bench at tt, ss_hot and ff_cold on the extracted cdac. The extracted
+       equivalent C_p is 1.29 units.
    * - 10
      - The ROM read path inverted every bit. With a via storing 0, a
        discharged bitline drives its sense inverter high, so all 80 bits read
@@ -219,7 +225,10 @@ kit's models and a numpy model of the split DAC.
      - The sizing adds the edge drift and the C_p drift and chooses the unit,
        the halves and the C_p limit from the sum, with margin.
      - ``tests/test_sizing_cdac.py`` against hand figures for the edge drift
-       and the boundary DNL. dnl_corners comes with the linearity bench.
+       and the boundary DNL, ``tests/test_weights.py::test_extracted_weights_against_the_sizing``,
+       which holds the boundary DNL of the extracted weights at ss_hot and
+       ff_cold within 0.05 LSB of the sizing's sum, and dnl_corners on the
+       extracted cdac.
    * - 15
      - CI did not fit 2 cores. The three geometry faults were each budgeted as
        an extraction and the schematic linearity runs were missing, about 130
@@ -228,7 +237,8 @@ kit's models and a numpy model of the split DAC.
      - The DNL faults fail dnl_corners in three runs each, and the 30
        schematic samples run in ``make mc`` only.
      - The step times that ``.ci/run`` prints, in the README. The three
-       geometry faults took about 6 s each in the 8-core run.
+       geometry faults took about 6 s each in the 8-core run. The two DNL
+       faults fail dnl_corners in three linearity runs each.
    * - 16
      - The centroid construction contradicted the twin rule. A P unit at the
        centre, or a P pair at x and -x, leaves no free site for its N twin.
@@ -247,7 +257,10 @@ kit's models and a numpy model of the split DAC.
      - minor
      - A twelfth analysis drives every bottom plate together and gives the
        input weight, from which the model takes full scale.
-     - The linearity bench, which is not built yet.
+     - ``tests/test_sar.py::test_code_centres_half_an_lsb_from_both_transitions``,
+       which also shows that full scale from the bit weights moves code 31 by
+       480/1023 LSB, and the linearity bench, which measures the input weight
+       in its twelfth analysis.
 
 Cases from a second review
 --------------------------
@@ -291,7 +304,10 @@ the state of each case in this release.
      - The linearity and conversion benches also run on the schematic
        netlists, with the sizing value of C_p added as an explicit capacitor on
        each bridge node.
-     - Not built yet. It comes with the capacitor DAC
+     - Built for the linearity bench. ``tests/test_acceptance.py`` runs
+       ``signoff sim signoff/adc_core.toml linearity --schematic`` at tt,
+       ss_hot and ff_cold in CI and ``make mc`` adds 30 samples, both with the
+       sizing's C_p on each bridge node. The conversion bench is not built yet
        (``unbuilt:cases:schematic_acceptance``).
    * - 4
      - The offset search could draw new mismatch on every reset and so

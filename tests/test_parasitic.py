@@ -17,6 +17,8 @@ X0 bridge_p bottom_p0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 X1 bridge_p dummy_p sky130_fd_pr__cap_mim_m3_1 w=6
 + l=6
 X2 top_p bridge_p sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
+X5 top_p bottom_p5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+X6 top_n bottom_n5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 C3 bridge_n bottom_n0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XC4 top_n bridge_n sky130_fd_pr__cap_mim_m3_1 w = 4.27 l = {4.27} mult=1
 Cw0 bridge_p untied_substrate 10f
@@ -63,7 +65,8 @@ def test_hand_netlist(tmp_path):
     assert n["c_p_fF"] == pytest.approx(21.5, abs=1e-6)
     assert n["excluded_fF"] == pytest.approx({"lsb_plates": 1.41, "top_plate": 0.3}, abs=1e-6)
     assert n["c_p_units"] == pytest.approx(21.5 / 75.645, abs=1e-4)
-    assert (found["c_p_fF"], found["c_p_side"]) == (pytest.approx(21.5), "n")
+    assert (found["c_p_wiring_fF"], found["c_p_wiring_side"]) == (pytest.approx(21.5), "n")
+    assert found["drawn_fF"]["unit"] == pytest.approx(75.645, abs=1e-3)
 
 
 def test_net_pair_in_either_order(tmp_path):
@@ -82,8 +85,8 @@ def test_larger_side_in_either_order(tmp_path):
     for larger, extra in (("p", "Ce bridge_p vss 30f\n"), ("n", "Ce bridge_n vss 30f\n")):
         found = parasitic.figures(write(tmp_path, NETLIST.replace(".ends", extra + ".ends"), f"{larger}.spice"), UNIT)
         print(f"{larger} larger: P {found['sides']['p']['c_p_fF']} fF, N {found['sides']['n']['c_p_fF']} fF")
-        assert found["c_p_side"] == larger
-        assert found["c_p_fF"] == max(side["c_p_fF"] for side in found["sides"].values())
+        assert found["c_p_wiring_side"] == larger
+        assert found["c_p_wiring_fF"] == max(side["c_p_fF"] for side in found["sides"].values())
 
 
 def test_missing_file_fails(tmp_path):
@@ -133,5 +136,60 @@ def test_command_writes_the_report(tmp_path, capsys):
     assert report["generated_by"].startswith("python3 -m codara.sizing.parasitic")
     assert report["netlist_sha256"] == hashlib.sha256(netlist.read_bytes()).hexdigest()
     assert report["netlist"] == str(netlist.resolve())
-    assert report["c_p_fF"] == pytest.approx(21.5)
+    assert report["c_p_wiring_fF"] == pytest.approx(21.5)
+    assert report["c_p_fF"] == pytest.approx(report["c_p_units"] * 75.645, rel=1e-4)
     assert report["unit_fF"] == pytest.approx(75.645)
+
+
+def balanced_pairs():
+    """Both sides of an exact split DAC in fF: 31 fF of LSB plates and 1 fF of dummy on the bridge node,
+    a bridge of 32/31 fF and 31 fF of MSB plates on the top plate."""
+    pairs = {}
+    for side in ("p", "n"):
+        pairs[frozenset((f"bottom_{side}0", f"bridge_{side}"))] = 31.0
+        pairs[frozenset((f"dummy_{side}", f"bridge_{side}"))] = 1.0
+        pairs[frozenset((f"bridge_{side}", f"top_{side}"))] = 32 / 31
+        pairs[frozenset((f"bottom_{side}9", f"top_{side}"))] = 31.0
+    return pairs
+
+
+def test_charge_model_by_hand():
+    pairs = balanced_pairs()
+    assert parasitic.bridge_error(pairs) == pytest.approx(0.0, abs=1e-12)
+
+    # 0.1 fF from the P LSB plates straight onto the N top plate: the LSB charge of both sides,
+    # 2 x 31/32 fF, loses 0.1 fF against the 62 fF of the MSB plates
+    pairs[frozenset(("bottom_p0", "top_n"))] = 0.1
+    assert parasitic.bridge_error(pairs) == pytest.approx(32 * (31 / 16 - 0.1) / 62 - 1, rel=1e-9)
+
+    # 0.2 fF from bridge_n onto top_p takes 0.2 x 31 / (32 + 32/31 + 0.2) fF off the N side's LSB charge,
+    # and adds the same load to bridge_n
+    pairs[frozenset(("bridge_n", "top_p"))] = 0.2
+    total = 32 + 32 / 31 + 0.2
+    lsb_n = 31 / total * (32 / 31 - 0.2)
+    hand = 32 * (31 / 32 - 0.1 + lsb_n) / 62 - 1
+    print(f"hand bridge error {hand * 100:+.4f} %")
+    assert parasitic.bridge_error(pairs) == pytest.approx(hand, rel=1e-9)
+
+    # the same couplings on the other side give the same error
+    mirrored = balanced_pairs()
+    mirrored[frozenset(("bottom_n0", "top_p"))] = 0.1
+    mirrored[frozenset(("bridge_p", "top_n"))] = 0.2
+    assert parasitic.bridge_error(mirrored) == pytest.approx(hand, rel=1e-9)
+
+
+def test_equivalent_c_p_gives_the_schematic_the_same_error():
+    unit, bridge = 75.645, 80.0
+    assert parasitic.equivalent_c_p(32 * bridge / (32 * unit + bridge) - 1, unit, bridge) == pytest.approx(0.0, abs=1e-9)
+    for error in (-0.0115, 0.004):
+        c_p = parasitic.equivalent_c_p(error, unit, bridge)
+        print(f"bridge error {error * 100:+.2f} % stands for {c_p:.3f} fF of C_p")
+        assert 32 * bridge / (32 * unit + c_p + bridge) - 1 == pytest.approx(error, rel=1e-9)
+
+
+def test_charge_model_refuses_a_floating_bridge():
+    pairs = balanced_pairs()
+    for key in [key for key in pairs if "bridge_n" in key]:
+        del pairs[key]
+    with pytest.raises(ValueError):
+        parasitic.bridge_error(pairs)

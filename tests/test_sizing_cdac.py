@@ -219,13 +219,13 @@ def test_least_and_greatest_in_either_order():
             pick({})
 
 
-def test_extracted_ratio_against_hand_calculation(constants):
-    # (78.1456 + 2 x 1.41 x 4.27^2 / 36) / (75.645 + 1.41) = 79.5738 / 77.055
+def test_drawn_ratio_against_hand_calculation(constants):
+    # two 4.27 um halves of 2 fF/um^2 (4.42 um)^2 against one (6.15 um)^2 unit
     _, figures = cdac.size_cdac(0.0, constants=constants, log=print)
     ratio = figures["ratio"]
     print(f"bridge over unit: {ratio}")
-    assert ratio["schematic"] == pytest.approx(78.1456 / 75.645, abs=2e-5)
-    assert ratio["extracted"] == pytest.approx(79.5738 / 77.055, abs=2e-5)
+    assert ratio["drawn"] == pytest.approx(78.1456 / 75.645, abs=2e-5)
+    assert ratio["ideal"] == pytest.approx(32 / 31, abs=2e-5)
 
 
 def test_area_and_switching_current(constants):

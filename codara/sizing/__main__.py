@@ -17,7 +17,7 @@ def bridge_parasitic(path=REPORT):
     if not path.is_file():
         return 0.0, "no extraction yet"
     found = json.loads(path.read_text())
-    source = f"design/{path.name}, from {found['netlist']} (sha256 {found['netlist_sha256'][:12]})"
+    source = f"design/{path.name}, equivalent of the extracted view of {found['netlist']} (sha256 {found['netlist_sha256'][:12]})"
     return float(found["c_p_fF"]), source
 
 

@@ -35,12 +35,7 @@ C_P_LIMIT_UNITS = 1.5
 UNIT_STEP = 0.5
 BRIDGE_GRID = 0.01
 
-# Extraction adds a capacitor between each MIM's own plates under the metal4 drawn over the
-# capm. It was 1.41 fF on a 6 um plate at the generator's ccov 20. Every plate here has the
-# same coverage, so the term is scaled by drawn plate area.
 METAL4_COVERAGE = 20
-EXTRACTED_PLATE_F = 1.41e-15
-EXTRACTED_PLATE_AREA = 36.0
 
 
 def lsb_units():
@@ -131,11 +126,6 @@ def unit_sigma(w, l, constants):
     """Relative mismatch sigma of one plate."""
     grow = constants["corners"]["nom"]["dw"]
     return constants["mismatch"] / math.sqrt((w + grow) * (l + grow))
-
-
-def extracted_plate(w, l):
-    """Plate-to-plate capacitor that extraction adds beside one MIM, in F."""
-    return EXTRACTED_PLATE_F * w * l / EXTRACTED_PLATE_AREA
 
 
 def figure(value, digits=4):
@@ -354,7 +344,6 @@ def corner_figures(width, half, parasitic, constants):
     """Edge and C_p parts of the boundary DNL at each capacitance corner, in both views."""
     corners = constants["corners"]
     unit, bridge = capacitance(width, width, corners["nom"]), BRIDGE_HALVES * capacitance(half, half, corners["nom"])
-    plate, plate_half = extracted_plate(width, width), BRIDGE_HALVES * extracted_plate(half, half)
     c_p_units = parasitic / unit
     figures = {}
     for corner, name in spec_capacitances().items():
@@ -371,7 +360,6 @@ def corner_figures(width, half, parasitic, constants):
             "c_p_dnl_per_unit_lsb": figure(unit * (1 / bridge_c - 1 / bridge)),
             "summed_dnl_lsb": figure(boundary_dnl(unit_c, bridge_c, parasitic)),
             "summed_dnl_exact_bridge_lsb": figure(drift(width, c_p_units, constants)[corner]),
-            "extracted_view_dnl_lsb": figure(boundary_dnl(unit_c + plate, bridge_c + plate_half, parasitic)),
         }
     return figures
 
@@ -409,13 +397,10 @@ def size_cdac(c_p_fF=0.0, c_p_source="no extraction yet", constants=None, limits
     worst_corner, worst = check_drift({name: values["summed_dnl_lsb"] for name, values in corners.items()},
                                       limits["dnl_corners"])
 
-    # compare the schematic and extracted views
-    plate, plate_half = extracted_plate(width, width), extracted_plate(half, half)
+    # compare the drawn ratio with the exact one
     ratio = {
         "ideal": figure((lsb_units() + c_p_units) / (lsb_units() - 1), 5),
-        "schematic": figure(bridge / unit, 5),
-        "extracted": figure((bridge + BRIDGE_HALVES * plate_half) / (unit + plate), 5),
-        "extracted_plate_fF": {"unit": figure(plate * 1e15), "half": figure(plate_half * 1e15)},
+        "drawn": figure(bridge / unit, 5),
     }
 
     # estimate area and switching current

@@ -174,11 +174,86 @@ def side_figures(side, capacitors, devices, resistors):
     return {"c_p": parasitic, "excluded": excluded, "by_net": dict(by_net), "mims": len(mims)}
 
 
-def figures(netlist=NETLIST, unit=None):
-    """C_p of both bridge nodes of an extracted cdac netlist, in fF and in units."""
+def pair_capacitance(capacitors, devices, nominal):
+    """Capacitance between every two nets, each MIM at its nominal model value, in F."""
+    pairs = defaultdict(float)
+    for first, second, farads in capacitors:
+        if first != second:
+            pairs[frozenset((first, second))] += farads
+    for model, nodes, parameters in devices:
+        if cdac.MODEL not in model or nodes[0] == nodes[1]:
+            continue
+        if "w" not in parameters or "l" not in parameters:
+            raise ValueError(f"a MIM between {nodes[0]} and {nodes[1]} has no w or l")
+        count = value(parameters.get("mult", "1")) * value(parameters.get("m", "1"))
+        farads = cdac.capacitance(value(parameters["w"]), value(parameters["l"]), nominal)
+        pairs[frozenset(nodes[:2])] += count * farads
+    return pairs
+
+
+def top_plate_charge(pairs, side, nets):
+    """Differential charge on the top plates for one volt on the given bottom plates of one side, in F.
+
+    Each bottom plate reaches the top plates directly and through both bridge nodes, which swing by
+    their share of the node's total capacitance. Charge on the other side's top plate counts against.
+    """
+    other = SIDES[1 - SIDES.index(side)]
+    own, far = f"top_{side}", f"top_{other}"
+
+    def between(first, second):
+        return pairs.get(frozenset((first, second)), 0.0)
+
+    charge = 0.0
+    for net in nets:
+        charge += between(net, own) - between(net, far)
+        for bridge in (f"bridge_{side}", f"bridge_{other}"):
+            total = sum(farads for key, farads in pairs.items() if bridge in key)
+            if total <= 0:
+                raise ValueError(f"no capacitance on {bridge}")
+            charge += between(net, bridge) / total * (between(bridge, own) - between(bridge, far))
+    return charge
+
+
+def bridge_error(pairs):
+    """Error of an LSB unit's weight against 1/32 of an MSB unit's, over both sides of the differential DAC."""
+    lsb_bits = range(len(cdac.LSB_UNITS))
+    msb_bits = range(len(cdac.LSB_UNITS), cdac.BITS)
+    lsb = sum(top_plate_charge(pairs, side, [f"bottom_{side}{bit}" for bit in lsb_bits]) for side in SIDES)
+    msb = sum(top_plate_charge(pairs, side, [f"bottom_{side}{bit}" for bit in msb_bits]) for side in SIDES)
+    if msb <= 0:
+        raise ValueError("the MSB arrays put no charge on the top plates")
+    return cdac.lsb_units() * lsb / msb - 1
+
+
+def drawn_plates(devices, nominal):
+    """Nominal unit and bridge capacitance as drawn, in F, from the MIMs on the top plates."""
+    units, bridges = set(), set()
+    for model, nodes, parameters in devices:
+        if cdac.MODEL not in model:
+            continue
+        farads = cdac.capacitance(value(parameters["w"]), value(parameters["l"]), nominal)
+        if set(nodes[:2]) == {"bridge_p", "top_p"}:
+            bridges.add(round(farads, 21))
+        elif "top_p" in nodes[:2]:
+            units.add(round(farads, 21))
+    if len(units) != 1 or len(bridges) != 1:
+        raise ValueError(f"{len(units)} unit sizes and {len(bridges)} bridge sizes on top_p, one each expected")
+    halves = sum(1 for model, nodes, _ in devices if cdac.MODEL in model and set(nodes[:2]) == {"bridge_p", "top_p"})
+    return units.pop(), halves * bridges.pop()
+
+
+def equivalent_c_p(error, unit, bridge):
+    """C_p that gives the schematic the same bridge error: Cb / (32 Cu + C_p + Cb) = (1 + e) / 32."""
+    return cdac.lsb_units() * bridge / (1 + error) - cdac.lsb_units() * unit - bridge
+
+
+def figures(netlist=NETLIST, unit=None, nominal=None):
+    """C_p of both bridge nodes of an extracted cdac netlist, and the C_p that stands for the whole
+    extracted view, in fF and in units."""
     path = Path(netlist)
     text = path.read_text()
     capacitors, devices, resistors = parse(text)
+    nominal = nominal or cdac.read_kit()["corners"]["nom"]
     unit = unit or cdac.chosen_unit()[1]
     sides = {}
     for side in SIDES:
@@ -191,6 +266,12 @@ def figures(netlist=NETLIST, unit=None):
             "mim_count": found["mims"],
         }
     larger = max(SIDES, key=lambda side: sides[side]["c_p_fF"])
+
+    # fold the plate terms and the couplings to the top plates into one C_p
+    pairs = pair_capacitance(capacitors, devices, nominal)
+    error = bridge_error(pairs)
+    drawn_unit, drawn_bridge = drawn_plates(devices, nominal)
+    equivalent = equivalent_c_p(error, drawn_unit, drawn_bridge)
     shown = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path.resolve()
     return {
         "generated_by": GENERATOR,
@@ -198,9 +279,12 @@ def figures(netlist=NETLIST, unit=None):
         "netlist_sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
         "unit_fF": round(unit * 1e15, 4),
         "sides": sides,
-        "c_p_fF": sides[larger]["c_p_fF"],
-        "c_p_units": sides[larger]["c_p_units"],
-        "c_p_side": larger,
+        "c_p_wiring_fF": sides[larger]["c_p_fF"],
+        "c_p_wiring_side": larger,
+        "drawn_fF": {"unit": round(drawn_unit * 1e15, 4), "bridge": round(drawn_bridge * 1e15, 4)},
+        "bridge_error_pct": round(error * 100, 4),
+        "c_p_fF": round(equivalent * 1e15, 4),
+        "c_p_units": round(equivalent / unit, 4),
     }
 
 
@@ -212,10 +296,12 @@ def main(argv=None):
     print(f"parasitic: reading {args.netlist}", flush=True)
     found = figures(args.netlist)
     for side, values in found["sides"].items():
-        print(f"parasitic: bridge_{side} C_p {values['c_p_fF']:.2f} fF ({values['c_p_units']:.3f} units), "
+        print(f"parasitic: bridge_{side} wiring {values['c_p_fF']:.2f} fF ({values['c_p_units']:.3f} units), "
               f"left out {values['excluded_fF']}")
+    print(f"parasitic: bridge error {found['bridge_error_pct']:+.3f} % with the drawn bridge, "
+          f"which a C_p of {found['c_p_fF']:.2f} fF ({found['c_p_units']:.3f} units) gives the schematic")
     Path(args.output).write_text(json.dumps(found, indent=2) + "\n")
-    print(f"parasitic: wrote {args.output}, C_p {found['c_p_fF']:.2f} fF from side {found['c_p_side']}")
+    print(f"parasitic: wrote {args.output}")
     return 0
 
 

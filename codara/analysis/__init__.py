@@ -1,0 +1,1 @@
+"""Behavioural models and figures of the converter"""

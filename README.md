@@ -2,7 +2,7 @@
 
 Codara is a Python 3.11 library of SKY130 layout primitives and the analog core of a 10-bit, 2 MS/s fully differential SAR ADC built from them. Supply and reference are 1.8 V and the common mode is 0.9 V. The core follows the reference paper's architecture: transmission-gate sampling switches, a 5+5-bit split MIM capacitor DAC with a bridge capacitor, and a comparator made of a preamp, a regenerative latch and a NAND SR latch. A via-programmed trim ROM of 8 words by 10 bits sits beside it.
 
-This release contains the comparator and the capacitor DAC. The switches, the whole core, the primitives library at three sizes, the trim ROM and the hand-over views follow, and every part of the specification that is not built yet is listed in `signoff/pending`.
+This release contains the comparator, the capacitor DAC and the linearity bench that measures the DAC's weights and converts with them. The switches, the whole core, the primitives library at three sizes, the trim ROM and the hand-over views follow, and every part of the specification that is not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -27,9 +27,10 @@ Every package that the requirements name is served on this machine and on PyPI, 
 | `make schematics` | rewrites the xschem schematics, symbols and testbenches in `xschem/` from the circuit table and `design/sizing.json` |
 | `make devices` | draws every device with Magic's own sky130 generators in batch Magic (`magic/devices.tcl`) |
 | `make layout` | places and wires the devices with klayout.db into `build/gds/comparator.gds` and `build/gds/cdac.gds`, each with a manifest for the geometry check |
-| `make bridge` | extracts the cdac, reads the bridge nodes' parasitic into `design/cdac_parasitic.json` and sizes the bridge again (run it after any change to the array's layout) |
+| `make bridge` | extracts the cdac, reads the C_p of its extracted view into `design/cdac_parasitic.json` and sizes the bridge again (run it after any change to the array's layout, and then rerun `tests/faults/make_bridge_unit_large.sh`, whose patch holds the bridge size) |
 | `make netlists` | netlists the schematics and testbenches with xschem into `build/netlists/` and `build/benches/` |
-| `make mc` | runs the offset bench with 300 Monte Carlo samples, outside CI |
+| `make mc` | runs the offset bench with 300 Monte Carlo samples and the linearity bench on the schematic with 30, outside CI |
+| `make plots LABEL=...` | draws the DNL, INL and spectrum plots in `doc/figures/` from the linearity runs of the last `make signoff` |
 | `make lock` | copies the locked specification into `signoff/` |
 
 The schematics and the layouts are both generated from the circuit tables (`codara/blocks/comparator.py` and `codara/blocks/cdac.py`) and the sizes in `design/sizing.json`, so a change of size reaches both views. The files in `xschem/` are generated and say so in their first lines.
@@ -78,7 +79,7 @@ Each side is a split DAC of two 5-bit arrays of 6 um square MIM units (cap_mim_m
 
 ### Sizing
 
-`codara/sizing/cdac.py` reads the MIM's area and edge capacitance at the three capacitance corners and its mismatch constant from the kit's model files, and takes the smallest unit on a 0.5 um grid that meets three bounds. The figures in this section are the ones that `make bridge` wrote into `design/sizing.json` and `design/cdac_parasitic.json` from the layout of commit d9d1675.
+`codara/sizing/cdac.py` reads the MIM's area and edge capacitance at the three capacitance corners and its mismatch constant from the kit's model files, and takes the smallest unit on a 0.5 um grid that meets three bounds. The figures in this section are the ones that `make bridge` wrote into `design/sizing.json` and `design/cdac_parasitic.json` from the layout of commit cbe0a37.
 
 | bound | rule | least unit |
 |---|---|---|
@@ -86,23 +87,24 @@ Each side is a split DAC of two 5-bit arrays of 6 um square MIM units (cap_mim_m
 | matching | 3.5 sigma of the differential mid-scale DNL (about the worst of 30 samples) at most 0.6 of 0.8 LSB | 4.23 um |
 | bridge drift | boundary DNL with 1.5 units of C_p and the bridge exact at nominal, at most 0.75 of 0.8 LSB at both capacitance corners | 5.68 um |
 
-The drift bound sets the 6 um unit. At 6 um the mid-scale DNL sigma is 0.098 LSB. The MIM area is 4611 um^2 for both sides (63 units and two bridge halves a side), and charging every plate once from vref in each conversion draws about 35 uA at 2 MS/s.
+The drift bound sets the 6 um unit. At 6 um the mid-scale DNL sigma is 0.098 LSB. The MIM area is 4612 um^2 for both sides (63 units and two bridge halves a side), and charging every plate once from vref in each conversion draws about 35 uA at 2 MS/s.
 
-The bridge follows Cb = (32 Cu + C_p) / 31. C_p is the bridge node's capacitance to everything but the arrays and the bridge, read from the extracted cdac by `codara/sizing/parasitic.py`. It was 67.5 fF on `bridge_p` and 67.8 fF on `bridge_n` (0.90 units) in the extraction that `make bridge` ran on the layout of commit d9d1675, and the larger value sizes both bridges. A test extracts the cdac again and fails when C_p has moved by more than 0.1 unit.
+The bridge follows Cb = (32 Cu + C_p) / 31, where C_p is whatever makes the extracted LSB array weigh more or less than the bridge alone would give. `codara/sizing/parasitic.py` reads it from the extracted cdac in two steps. It first sums each bridge node's wiring capacitance to everything but the arrays and the bridge (67.5 fF on `bridge_p`, 67.8 fF on `bridge_n`). It then works out the differential bridge error of the extracted netlist from a charge model of every capacitor in it, with each LSB and MSB bottom plate reaching the two top plates directly and through both bridge nodes, and turns that error into the one C_p that gives a schematic the same error. A test holds the charge model within 0.02 % of the error that the linearity bench simulates on the same netlist. `make bridge` extracts, sizes and redraws, and a second pass left the halves where they were.
 
 | figure | value |
 |---|---|
-| Cb for the measured C_p | 80.27 fF |
+| wiring on the bridge nodes | 67.5 fF (P) and 67.8 fF (N) |
+| C_p for the whole extracted view | 97.76 fF (1.29 units) |
+| Cb for that C_p | 81.24 fF |
 | 32/31 Cu, the bridge with no C_p | 78.09 fF |
-| drawn bridge | two 4.33 um square halves in parallel, 80.28 fF |
-| Cb / Cu in the schematic view | 1.0613 (1.0612 wanted) |
-| Cb / Cu in the extracted view | 1.0609 |
-| boundary DNL at ss_hot: plate edges, C_p, sum | -0.339, -0.118, -0.461 LSB |
-| boundary DNL at ff_cold: plate edges, C_p, sum | +0.356, +0.146, +0.498 LSB |
+| drawn bridge | two 4.36 um square halves in parallel, 81.36 fF |
+| bridge error of the extracted netlist, charge model | +0.145 % (boundary DNL -0.045 LSB) |
+| boundary DNL at ss_hot: plate edges, C_p, sum | -0.326, -0.168, -0.541 LSB |
+| boundary DNL at ff_cold: plate edges, C_p, sum | +0.342, +0.207, +0.503 LSB |
 
-The kit moves every plate edge at the capacitance corners, which changes the 4.33 um halves by about 1.15 % more than the unit, and C_p is wiring that does not follow the corners at all. The two terms add at both corners, so the unit was chosen large enough that their sum leaves 0.30 LSB to the 0.8 LSB limit of dnl_corners with the measured C_p, and 0.21 LSB at the C_p limit of 1.5 units.
+The C_p of the whole view is 30 fF more than the wiring. Most of the difference comes from couplings that reach a top plate without passing the bridge, so a femtofarad there weighs about 32 times as much as one on the bridge node. The LSB bottom plates of each side couple 0.8 to 0.9 fF in all into the other side's MSB top plate (0.42 to 0.47 fF of it from bit 4), and `bridge_n` couples 0.58 fF into `top_p` (0.15 fF from `bridge_p` into `top_n`). Where in the array these couplings arise was not traced. The plate-to-plate capacitors that extraction adds beside every MIM (about 1.6 fF a unit and 1.9 fF on the bridge) are in the model too. The weight deck of the linearity bench, run by hand on the extracted cdac of commit 6050b10, whose 4.33 um halves were sized for the wiring alone, found the LSB array 1.15 % light at tt and a DNL of +0.90 LSB at ff_cold. The couplings are the same in every sample and do not follow the MIM corners, so they behave as C_p does and the bridge absorbs them.
 
-Magic's extraction adds a capacitor between each MIM's own plates under the metal4 strip drawn over the capm (1.41 fF for a 6 um unit, 0.73 fF for a half), so the extracted bridge ratio differs from the schematic one by 0.03 %. The term is not taken as physical, because the capm top plate lies between that metal4 and the metal3 bottom plate and screens it, and the kit's MIM model already holds the plate's own fringe. The bridge gives a boundary DNL within the limit in both views (-0.458 LSB at ss_hot in the extracted view against -0.461 in the schematic view).
+The kit moves every plate edge at the capacitance corners, which changes the 4.36 um halves by about 1.1 % more than the unit, and C_p does not follow the corners at all. The two terms add at both corners. With the C_p above their sum leaves 0.26 LSB to the 0.8 LSB limit of dnl_corners, and the linearity bench measures -0.570 LSB at ss_hot and +0.497 LSB at ff_cold on the extracted cdac.
 
 ### Layout
 
@@ -133,9 +135,48 @@ The figures come from `signoff run signoff/adc_core.toml` in the 8-core CI run o
 | capm_size_mismatches | 0 (held by a test) | - | 0 |
 | bridge_node_devices | 0 (held by a test) | - | 0 |
 
+## Linearity
+
+The `linearity` bench of `signoff/adc_core.toml` runs `python3 -m codara.analysis.linearity` once for every corner and Monte Carlo sample, on the cdac until the whole core exists. Each run takes about 10 s of one core.
+
+1. One ngspice run measures the DAC's weights at balance (`codara/analysis/weights.py`). The top plates and bridge nodes sit at vcm through 1 Tohm bench resistors, the schematic comparator loads the top plates (`top_n` on `inp`), and an `.ac` source of 1 MHz drives the bottom plates in twelve analyses: the word with no bit, each bit alone, and every bottom plate of both sides together for the input weight. The same run measures the preamp's noise as the comparator_noise bench does.
+2. `codara/analysis/sar.py` converts by binary search from those weights, with both LSB dummies at ground after track and full scale taken from the input weight. DNL and INL come from the exact transition levels of the noiseless converter, with an endpoint fit.
+3. `codara/analysis/loop.py` converts a 64-point sine at -0.5 dBFS with 3 cycles in the record in one ngspice transient, at the converter's own timing. The SAR register (`codara/analysis/sar_register.v`) runs in Icarus through d_cosim, the DAC is a behavioural source built from the weights, and the comparator's input carries a gaussian `trrandom` source with the rms that step 1 measured. `trrandom` stands in for `trnoise`, because `trnoise` in ngspice 45 draws new values on every run whatever the seed. `codara/analysis/spectrum.py` takes SNDR, SFDR and ENOB from the FFT of the codes.
+
+Until the DAC switches exist the bottom plates are driven from ideal bench sources, so switch resistance and charge injection are not in these figures (listed in `signoff/pending`). A schematic netlist carries no wiring, so the bench adds the sizing's C_p on each bridge node when the netlist holds no capacitor cards of its own.
+
+The figures below come from the 8-core CI run of commit cbe0a37, on the extracted cdac. The rows dnl, inl and sndr hold every one of 30 samples at tt, and dnl_corners, inl_corners and sndr_corners hold each corner without mismatch. All six are met.
+
+| corner | DNL (LSB) | INL (LSB) | SNDR (dB) | SFDR (dB) | ENOB (bits) | comparator noise (mV rms) |
+|---|---|---|---|---|---|---|
+| tt | -0.091 | +0.101 | 60.41 | 66.69 | 9.74 | 0.180 |
+| ss_hot | -0.570 | -0.514 | 60.95 | 69.94 | 9.83 | 0.211 |
+| ff_cold | +0.497 | +0.463 | 59.77 | 68.21 | 9.64 | 0.156 |
+| 30 samples at tt, worst | 0.367 | 0.226 | 59.98 | 66.48 | 9.67 | 0.182 |
+| 30 samples at tt, median | 0.126 | 0.146 | 60.55 | 68.91 | 9.77 | 0.180 |
+| limit | 0.8 | 1.0 | 57 | 70 (stretch) | | 0.5 |
+
+The DNL at ss_hot and ff_cold is the bridge drift of the Sizing section, a step of the same size at each of the 31 boundaries between the arrays. The stretch row sfdr is missed by 24 of the 30 samples. A 64-point record limits SFDR even for an ideal converter: four of the eight ideal quantised records in `tests/test_spectrum.py` lie below 70 dB, the lowest at 66.6 dB.
+
+![DNL and INL of the extracted cdac at the three corners](doc/figures/linearity_dnl_inl.png)
+
+![Spectrum of the extracted cdac at tt](doc/figures/linearity_fft.png)
+
+`make plots LABEL="..."` draws both figures from the runs of the last `make signoff` (`codara/analysis/plots.py`), and the ones here come from the CI run named above.
+
+The same bench holds the schematic netlist to the same limits, with 97.76 fF on each bridge node. `tests/test_acceptance.py` runs it at the three corners in CI, and `make mc` adds 30 samples at tt.
+
+| schematic | DNL (LSB) | INL (LSB) | SNDR (dB) |
+|---|---|---|---|
+| tt | -0.045 | -0.044 | 60.30 |
+| ss_hot | -0.533 | -0.517 | 60.96 |
+| ff_cold | +0.481 | +0.466 | 59.38 |
+| 30 samples at tt (`make mc` on commit cbe0a37), worst | 0.323 | 0.162 | 60.25 |
+| 30 samples at tt, median | 0.098 | 0.079 | 61.12 |
+
 ## Verification
 
-signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset rows. Each planted fault in `tests/faults/` is a patch that signoff applies to a copy before it rebuilds, and each must fail its row. In the 8-core CI run of commit d9d1675 all four were caught.
+signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset and linearity rows. Each planted fault in `tests/faults/` is a patch that signoff applies to a copy before it rebuilds, and each must fail its row. In the 8-core CI run of commit cbe0a37 all six were caught.
 
 | fault | what it changes | row that must fail | figure under the fault |
 |---|---|---|---|
@@ -143,6 +184,8 @@ signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extracti
 | comparator_ring_removed | the comparator's guard ring left out | guard_rings | 1 ring |
 | cdac_shield_removed | the metal3 under the bridge_p track between rows 1 and 2 left out, the metal3 under its ground lines kept | shields | 1 route |
 | cdac_unit_swapped | a P LSB unit and an N MSB unit of row 1 exchange places | centroid | 1.124 um |
+| msb_unit_missing | one of the 16 units of bit 9 on the P side left out, in both views (its site becomes a dummy) | dnl_corners | 1 LSB (codes missing near mid-scale) |
+| bridge_unit_large | both bridges drawn one unit too large, in both views (halves 4.36 um by 8.55 um) | dnl_corners | 1 LSB (codes missing at every array boundary) |
 
 The tests check the project's own figures against a second source.
 
@@ -157,18 +200,24 @@ The tests check the project's own figures against a second source.
 | C_p read from the extraction | a hand estimate from the drawn bridge_p metal4 over the plane and Magic's own metal4 coefficients, within a factor of 0.67 to 1.5 (0.84 on commit 80103b5) |
 | centroid offsets | hand-drawn pairs with a known offset in `tests/test_geometry.py`, just under and just past 0.005 um |
 | shield count | a two-unit array drawn by the unit-array placer, 0 with its metal3 strip and 1 without it |
+| weights at balance | ideal capacitors with the schematic comparator on the top plates give a DNL under 0.05 LSB (0.00000), and a bridge 1 % large reads back as 31/32 % |
+| bridge error of the extracted cdac | the charge model in `codara/sizing/parasitic.py` against the simulated weights, within 0.02 %, and the sizing's boundary DNL at ss_hot and ff_cold against the weights, within 0.05 LSB |
+| comparator noise in the loop | the comparator_noise bench on the schematic at tt, within 0.1 % |
+| DNL and INL | hand-built weights: bit 9 one LSB short gives -1 LSB at code 511, one LSB long gives +0.998, a 1 % bridge error gives -0.31 LSB at every boundary, and the code centres of 31, 32, 991 and 992 lie half an LSB from both transitions |
+| ngspice loop | the numpy model gives identical codes with the noise off, and 1 LSB of noise spreads the codes as the model predicts, within a factor of 0.75 to 1.33 |
+| SNDR, SFDR and ENOB | ideal quantised sines against their own quantisation error within 0.05 dB, added spurs against hand figures, 59.5 dB giving 9.59 bits, and the paper's 1.17 mW at 2 MS/s and 9.59 bits giving 0.76 pJ |
 
 ## CI
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured in fresh clones with an empty HOME, on all 8 cores of this machine (commit d9d1675) and held to 2 of them with `taskset` (commit 80103b5, which adds one test file).
+`.ci/run` installs what it uses (iverilog among them), builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured on commit cbe0a37 in fresh clones with an empty HOME, once on all 8 cores of this machine and once held to 2 of them with `taskset`.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install | 7 | 8 |
-| build (sizing, devices, layout, netlists) | 19 | 26 |
-| test | 74 | 97 |
+| install | 4 | 4 |
+| build (sizing, devices, layout, netlists) | 11 | 17 |
+| test | 92 | 109 |
 | pending | 0 | 0 |
-| signoff adc_core: DRC, LVS and extraction of the comparator and the cdac, four benches and four faults | 216 | 349 |
-| total | 316 | 480 |
+| signoff adc_core: DRC, LVS and extraction of the comparator and the cdac, five benches and six faults | 251 | 339 |
+| total | 358 | 469 |
 
-The cdac's share is small, because its checks read drawn shapes and its faults need no simulation. In the signoff step the cdac's DRC runs beside the comparator's (about 7 s), LVS and extraction take about 1 s, the geometry bench about 1 s a corner, and each of the three geometry faults about 5 s to rebuild, extract and check. On 8 cores the faults run beside the half-width fault, which takes 139 s, so the cdac adds almost no time to the step. On 2 cores the three geometry faults took 14 s in one slot while the half-width fault took 179 s in the other. The cdac's devices, layout, extraction and tests add about 10 s to the build and test steps. The limit is 60 minutes on 2 cores.
+The linearity bench runs 34 times in the signoff step (the three corners, the nominal tt run and 30 samples), at about 10 s of one core each, and the two DNL faults each rebuild the cdac and run it at the three corners. On 2 cores the spec group took 144 s and the six faults 173 s. The test step holds the schematic acceptance at the three corners (about 14 s) and the ngspice loop tests (about 30 s). The limit is 60 minutes on 2 cores.

@@ -23,7 +23,7 @@ def environment(name):
     return value
 
 
-def measure(header, netlist, folder, vref, vcm, comparator=COMPARATOR, log=print):
+def measure(header, netlist, folder, vref, comparator=COMPARATOR, log=print):
     """Weights of the DAC and the comparator's noise, from one ngspice run."""
     netlist_text = Path(netlist).read_text()
     bridge = 0.0
@@ -83,7 +83,7 @@ def main(argv=None):
                 raise weights.BenchError(f"{path} is missing")
         folder.mkdir(parents=True, exist_ok=True)
 
-        measured, noise_mv, bridge = measure(header, netlist, folder, vref, vcm, arguments.comparator)
+        measured, noise_mv, bridge = measure(header, netlist, folder, vref, arguments.comparator)
         measured.save(folder / "weights.json")
         figures = evaluate(measured, vcm, vdd, noise_mv, seed, folder)
     except (weights.BenchError, sar.WeightError, spectrum.SpectrumError, SimulationError, loop.LoopError,

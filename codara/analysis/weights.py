@@ -59,7 +59,7 @@ def drives(word):
     return levels
 
 
-def deck(header, netlist, comparator, vcm_name="vcm", bridge_fF=0.0):
+def deck(header, netlist, comparator, bridge_fF=0.0):
     """One ngspice deck: the preamp's noise as the comparator_noise bench measures it, then the
     twelve analyses with the comparator on the top plates and every floating node at vcm."""
     nets = {f"{side}{bit}": f"bottom_{side}{bit}" for side in SIDES for bit in range(BITS)}
@@ -70,7 +70,7 @@ def deck(header, netlist, comparator, vcm_name="vcm", bridge_fF=0.0):
         expose_bridges(Path(netlist).read_text()),
         Path(comparator).read_text(),
         "vdd vdd 0 {vdd}",
-        f"vcm cm 0 {{{vcm_name}}}",
+        "vcm cm 0 {vcm}",
         "",
         "* DAC under test, its top plates on the comparator and its floating nodes held at vcm",
         "xdac top_p top_n " + " ".join(nets[key] for key in _order()) + " 0 bridge_p bridge_n cdac",

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock sizing sizing-write bridge schematics devices layout netlists signoff test mc plots characterise clean
+.PHONY: all setup lock sizing sizing-write bridge schematics devices layout netlists signoff test mc plots doc svg characterise clean
 
 all: sizing layout netlists
 
@@ -35,7 +35,7 @@ devices:
 layout: devices
 	$(PYTHON) -m codara.cells layout
 
-# rewrite the generated xschem schematics from design/sizing.json
+# set the device sizes in the drawn schematics from design/sizing.json and write the cdac array
 schematics:
 	$(PYTHON) -m codara.schematic schematics
 
@@ -62,6 +62,22 @@ mc: all
 # with LABEL naming that run
 plots:
 	$(PYTHON) -m codara.analysis.plots --label "$(LABEL)"
+
+# every schematic as SVG and the comparator layout as PNG into doc/figures
+FIGURES ?= doc/figures
+
+doc: svg layout
+	$(PYTHON) -m codara.cells.picture build/gds/comparator.gds $(FIGURES)/comparator_layout.png
+
+# xschem needs a $HOME/.xschem, so it runs in a scratch home
+svg:
+	@mkdir -p $(FIGURES) && home=$$(mktemp -d) && mkdir $$home/.xschem && \
+	for schematic in xschem/*.sch; do \
+	  figure=$(abspath $(FIGURES))/$$(basename $$schematic .sch).svg; rm -f $$figure; echo "doc: $$figure"; \
+	  HOME=$$home xschem -q -x --rcfile xschem/xschemrc --tcl "set dark_colorscheme 0" \
+	    --command "xschem zoom_full; xschem print svg $$figure; exit" $$schematic > /dev/null && \
+	  test -s $$figure || { echo "doc: xschem wrote no $$figure"; rm -rf $$home; exit 1; }; \
+	done; rm -rf $$home
 
 # comparator at the corner crossings, outside CI, after make signoff
 characterise:

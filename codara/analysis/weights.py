@@ -5,7 +5,7 @@ from pathlib import Path
 
 from codara.analysis.sar import BITS, Weights
 from codara.blocks.cdac import PORTS, SIDES
-from codara.schematic.benches import NOISE
+from codara.schematic.benches import control as bench_control
 
 FREQUENCY = "1meg"
 BIAS_OHMS = "1e12"
@@ -101,7 +101,7 @@ def deck(header, netlist, comparator, bridge_fF=0.0):
     ]
 
     # noise first, then every word with the comparator's input sources silent
-    control = NOISE.replace(".endc", "").rstrip() + "\nset numdgt=12\nalter vinp acmag = 0\nalter vinn acmag = 0\n"
+    control = bench_control("comparator_noise").replace(".endc", "").rstrip() + "\nset numdgt=12\nalter vinp acmag = 0\nalter vinn acmag = 0\n"
     previous = {key: 0 for key in _order()}
     for word in words():
         levels = drives(word)

@@ -3,9 +3,9 @@
 import sys
 
 from codara import ROOT
-from codara.schematic import benches
 from codara.blocks.cdac import cdac
-from codara.schematic.xschem import check_netlist, generate, generate_cdac, netlist
+from codara.schematic import benches, drawn
+from codara.schematic.xschem import check_netlist, generate_cdac, netlist
 
 
 def log(text):
@@ -13,9 +13,17 @@ def log(text):
 
 
 def main(steps):
-    # write schematics and symbols
+    # size the drawn schematics and write the cdac array
     if "schematics" in steps:
-        for path in generate() + generate_cdac() + benches.generate():
+        try:
+            changed = drawn.update()
+        except drawn.SizeError as error:
+            log(f"schematic: {error}")
+            return 1
+        for path in changed:
+            log(f"schematic: resized {path.relative_to(ROOT)}")
+        log(f"schematic: {len(drawn.CELLS) - len(changed)} drawn schematics already in step with the sizing")
+        for path in generate_cdac():
             log(f"schematic: wrote {path.relative_to(ROOT)}")
 
     # netlist and compare with the table

@@ -24,16 +24,17 @@ Every package that the requirements name is served on this machine and on PyPI, 
 | target | what it does |
 |---|---|
 | `make sizing` | reruns the sizing code and checks `design/sizing.json` against it (`make sizing-write` rewrites the file) |
-| `make schematics` | rewrites the xschem schematics, symbols and testbenches in `xschem/` from the circuit table and `design/sizing.json` |
+| `make schematics` | sets the W, L and nf of every device in the drawn schematics in `xschem/` from `design/sizing.json`, and writes the generated cdac schematic and symbol |
 | `make devices` | draws every device with Magic's own sky130 generators in batch Magic (`magic/devices.tcl`) |
 | `make layout` | places and wires the devices with klayout.db into `build/gds/comparator.gds` and `build/gds/cdac.gds`, each with a manifest for the geometry check |
 | `make bridge` | extracts the cdac, reads the C_p of its extracted view into `design/cdac_parasitic.json` and sizes the bridge again (run it after any change to the array's layout, and then rerun `tests/faults/make_bridge_unit_large.sh`, whose patch holds the bridge size) |
 | `make netlists` | netlists the schematics and testbenches with xschem into `build/netlists/` and `build/benches/` |
 | `make mc` | runs the offset bench with 300 Monte Carlo samples and the linearity bench on the schematic with 30, outside CI |
+| `make doc` | renders every schematic in `xschem/` to SVG with xschem and the comparator layout to PNG with KLayout, into `doc/figures/` |
 | `make plots LABEL=...` | draws the DNL, INL and spectrum plots in `doc/figures/` from the linearity runs of the last `make signoff` |
 | `make lock` | copies the locked specification into `signoff/` |
 
-The schematics and the layouts are both generated from the circuit tables (`codara/blocks/comparator.py` and `codara/blocks/cdac.py`) and the sizes in `design/sizing.json`, so a change of size reaches both views. The files in `xschem/` are generated and say so in their first lines.
+The comparator's schematics and its three testbenches are drawn in xschem, while its layout is placed from the circuit table in `codara/blocks/comparator.py`. LVS therefore compares two views made apart from each other, and a wrong connection in either one fails it. Sizes are kept only in `design/sizing.json`. `make schematics` sets the W, L and nf of each named device in the drawn files and changes nothing else, and the layout reads the same sizes through the table. A device of several units is drawn as one vector instance (`minp[3:0]`), which xschem netlists as four devices. `make netlists` also compares the comparator netlist with the table, device by device, matching the drawing's unnamed internal nets to the table's through the devices that they join. The cdac is a regular array, so its schematic and symbol are generated from `codara/blocks/cdac.py` and say so in their first lines.
 
 ## Comparator
 
@@ -57,6 +58,22 @@ The sizing code (`codara/sizing/comparator.py`) writes `design/sizing.json`, and
 | ibias | input | 10 uA sunk from vdd into the bias mirror |
 | outp, outn | output | SR latch outputs, outp high when inp is above inn |
 | vdd, vss | supply | 1.8 V and ground |
+
+### Schematic and layout
+
+The top level joins the three blocks from left to right. `pre_p` and `pre_n` carry labels because the noise bench probes them.
+
+![Comparator schematic](doc/figures/comparator.svg)
+
+The preamp's pair and the latch's cross-coupled devices are drawn mirrored about the vertical axis, with the tail below the pair. The drawings of the latch and the SR latch are in `doc/figures/latch.svg` and `doc/figures/srlatch.svg`, and those of the three testbenches beside them.
+
+![Preamp schematic](doc/figures/preamp.svg)
+
+In the layout a routing channel runs between two rows of devices. The input pair stands at the left in both rows, in common centroid between its dummies. The two poly loads and the PMOS devices (in one nwell) are placed above the channel, the other NMOS devices below it, and a vss guard ring surrounds the cell, with the ports on metal2 at its left edge. `make doc` wrote these pictures from the schematics and the layout of the same commit, and a test fails when they lag behind.
+
+![Comparator layout](doc/figures/comparator_layout.png)
+
+### Figures
 
 The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout, in the 8-core CI run of commit e36d8bb (ngspice 45, area 6967 um^2).
 

@@ -9,8 +9,8 @@ from codara.blocks.cdac import cdac
 from codara.blocks.circuit import KIT, load_sizing
 from codara.blocks.comparator import comparator
 from codara.schematic import benches, drawn
-from codara.schematic.xschem import (FOLDER, check_netlist, generate_cdac, netlist, parse_netlist, split_card,
-                                     table_name)
+from codara.schematic.xschem import (FOLDER, Nets, check_netlist, generate_cdac, netlist, parse_netlist,
+                                     split_card, table_name)
 
 DRAWN = drawn.CELLS + benches.BENCHES
 
@@ -150,6 +150,24 @@ def test_units_and_table_names():
         assert drawn.units(name) == expected
     assert table_name("Xminp[3]") == "Xminp_4" and table_name("Xminp[0]") == "Xminp_1"
     assert table_name("Xmbias") == "Xmbias"
+
+
+def test_net_correspondence():
+    cases = {
+        "renamed internal nets": ([("net1", "vss"), ("net2", "net1")], [("tail", "vss"), ("out", "tail")], True),
+        "port on an internal net": ([("net1", "vss")], [("vdd", "vss")], False),
+        "internal net on a port": ([("vdd", "vss")], [("tail", "vss")], False),
+        "one net for two": ([("net1", "vss"), ("net1", "vss")], [("tail", "vss"), ("out", "vss")], False),
+        "two nets for one": ([("net1", "vss"), ("net2", "vss")], [("tail", "vss"), ("tail", "vss")], False),
+        "pins shorted in one card": ([("net1", "net1")], [("tail", "out")], False),
+        "pins split in one card": ([("net1", "net2")], [("tail", "tail")], False),
+        "pin count": ([("net1",)], [("tail", "vss")], False),
+    }
+    for name, (found, expected, agrees) in cases.items():
+        nets = Nets(("vdd", "vss"))
+        result = all([nets.agree(card, wanted) for card, wanted in zip(found, expected)])
+        print(f"{name}: {result}")
+        assert result == agrees, name
 
 
 def test_bench_control_blocks(tmp_path):

@@ -353,18 +353,17 @@ class Nets:
         self.backward = {}
 
     def agree(self, found, expected):
+        """True when one card's nets fit the correspondence so far, which they then extend."""
         if len(found) != len(expected):
             return False
+        forward, backward = dict(self.forward), dict(self.backward)
         for net, wanted in zip(found, expected):
             if net in self.ports or wanted in self.ports:
                 if net != wanted:
                     return False
-            elif self.forward.get(net, wanted) != wanted or self.backward.get(wanted, net) != net:
+            elif forward.setdefault(net, wanted) != wanted or backward.setdefault(wanted, net) != net:
                 return False
-        for net, wanted in zip(found, expected):
-            if net not in self.ports:
-                self.forward[net] = wanted
-                self.backward[wanted] = net
+        self.forward, self.backward = forward, backward
         return True
 
 

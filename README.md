@@ -75,13 +75,13 @@ In the layout a routing channel runs between two rows of devices. The input pair
 
 ### Figures
 
-The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout, in the 8-core CI run of commit e36d8bb (ngspice 45, area 6967 um^2).
+The figures below come from `signoff run signoff/adc_core.toml` on the extracted layout, in the 8-core CI run of commit a696899 (ngspice 45, area 6967 um^2). In the same run DRC, LVS (47 devices and 8 ports against the drawn schematic) and extraction passed on the comparator.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | comparator_noise | 0.5 mV rms at most | 0.140 mV rms | worst at ss_hot |
-| comparator_offset_sigma | 3 mV at most | 1.19 mV | tt, 30 samples |
-| comparator_offset_3sigma | -9 mV to 9 mV | -4.50 mV to 2.61 mV | tt, 30 samples |
+| comparator_offset_sigma | 3 mV at most | 1.18 mV | tt, 30 samples |
+| comparator_offset_3sigma | -9 mV to 9 mV | -4.49 mV to 2.60 mV | tt, 30 samples |
 | decision_time (stretch) | 10 ns at most | 4.37 ns | worst at ss_hot |
 
 The noise figure is the preamp's integrated output noise over its low-frequency gain, swept to 10 GHz, which is at least 100 times the extracted bandwidth. The latch is in reset during `.noise`, so its own noise is not in the figure. The sizing code estimates the latch noise and offset separately and divides both by the preamp gain (0.063 mV rms and 0.57 mV sigma at tt, in `design/sizing.json`). The decision time is measured with half an LSB of overdrive beyond the trip point that the bench finds first.
@@ -162,18 +162,18 @@ The `linearity` bench of `signoff/adc_core.toml` runs `python3 -m codara.analysi
 
 Until the DAC switches exist the bottom plates are driven from ideal bench sources, so switch resistance and charge injection are not in these figures (listed in `signoff/pending`). A schematic netlist carries no wiring, so the bench adds the sizing's C_p on each bridge node when the netlist holds no capacitor cards of its own.
 
-The figures below come from the 8-core CI run of commit cbe0a37, on the extracted cdac. The rows dnl, inl and sndr hold every one of 30 samples at tt, and dnl_corners, inl_corners and sndr_corners hold each corner without mismatch. All six are met.
+The figures below come from the 8-core CI run of commit a696899, on the extracted cdac. The rows dnl, inl and sndr hold every one of 30 samples at tt, and dnl_corners, inl_corners and sndr_corners hold each corner without mismatch. All six are met.
 
 | corner | DNL (LSB) | INL (LSB) | SNDR (dB) | SFDR (dB) | ENOB (bits) | comparator noise (mV rms) |
 |---|---|---|---|---|---|---|
 | tt | -0.091 | +0.101 | 60.41 | 66.69 | 9.74 | 0.180 |
 | ss_hot | -0.570 | -0.514 | 60.95 | 69.94 | 9.83 | 0.211 |
 | ff_cold | +0.497 | +0.463 | 59.77 | 68.21 | 9.64 | 0.156 |
-| 30 samples at tt, worst | 0.367 | 0.226 | 59.98 | 66.48 | 9.67 | 0.182 |
-| 30 samples at tt, median | 0.126 | 0.146 | 60.55 | 68.91 | 9.77 | 0.180 |
+| 30 samples at tt, worst | 0.367 | 0.226 | 60.13 | 65.58 | 9.70 | 0.184 |
+| 30 samples at tt, median | 0.126 | 0.146 | 60.99 | 69.21 | 9.84 | 0.180 |
 | limit | 0.8 | 1.0 | 57 | 70 (stretch) | | 0.5 |
 
-The DNL at ss_hot and ff_cold is the bridge drift of the Sizing section, a step of the same size at each of the 31 boundaries between the arrays. The stretch row sfdr is missed by 24 of the 30 samples. A 64-point record limits SFDR even for an ideal converter: four of the eight ideal quantised records in `tests/test_spectrum.py` lie below 70 dB, the lowest at 66.6 dB.
+The DNL at ss_hot and ff_cold is the bridge drift of the Sizing section, a step of the same size at each of the 31 boundaries between the arrays. The stretch row sfdr is missed by 19 of the 30 samples. A 64-point record limits SFDR even for an ideal converter: four of the eight ideal quantised records in `tests/test_spectrum.py` lie below 70 dB, the lowest at 66.6 dB.
 
 ![DNL and INL of the extracted cdac at the three corners](doc/figures/linearity_dnl_inl.png)
 
@@ -188,16 +188,16 @@ The same bench holds the schematic netlist to the same limits, with 97.76 fF on 
 | tt | -0.045 | -0.044 | 60.30 |
 | ss_hot | -0.533 | -0.517 | 60.96 |
 | ff_cold | +0.481 | +0.466 | 59.38 |
-| 30 samples at tt (`make mc` on commit cbe0a37), worst | 0.323 | 0.162 | 60.25 |
-| 30 samples at tt, median | 0.098 | 0.079 | 61.12 |
+| 30 samples at tt (`make mc` on commit a696899), worst | 0.323 | 0.162 | 60.13 |
+| 30 samples at tt, median | 0.098 | 0.079 | 60.63 |
 
 ## Verification
 
-signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset and linearity rows. Each planted fault in `tests/faults/` is a patch that signoff applies to a copy before it rebuilds, and each must fail its row. In the 8-core CI run of commit cbe0a37 all six were caught.
+signoff runs the kit's DRC in KLayout and Magic, LVS with netgen, Magic extraction, and the benches on the extracted netlist at tt, ss_hot and ff_cold, with 30 seeded Monte Carlo samples at tt for the offset and linearity rows. Each planted fault in `tests/faults/` is a patch that signoff applies to a copy before it rebuilds, and each must fail its row. In the 8-core CI run of commit a696899 all six were caught.
 
 | fault | what it changes | row that must fail | figure under the fault |
 |---|---|---|---|
-| preamp_half_width | one preamp input device at half width, in both views | comparator_offset_3sigma | -47.6 mV |
+| preamp_half_width | one preamp input device at half width, in both views (design/sizing.json sets it in the drawn preamp and in the layout) | comparator_offset_3sigma | -47.6 mV |
 | comparator_ring_removed | the comparator's guard ring left out | guard_rings | 1 ring |
 | cdac_shield_removed | the metal3 under the bridge_p track between rows 1 and 2 left out, the metal3 under its ground lines kept | shields | 1 route |
 | cdac_unit_swapped | a P LSB unit and an N MSB unit of row 1 exchange places | centroid | 1.124 um |

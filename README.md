@@ -226,15 +226,15 @@ The tests check the project's own figures against a second source.
 
 ## CI
 
-`.ci/run` installs what it uses (iverilog among them), builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured on commit cbe0a37 in fresh clones with an empty HOME, once on all 8 cores of this machine and once held to 2 of them with `taskset`.
+`.ci/run` installs what it uses (iverilog among them), builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured on commit 9c3000c in fresh clones with an empty HOME, once on all 8 cores of this machine and once held to 2 of them with `taskset`.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
 | install | 4 | 4 |
-| build (sizing, devices, layout, netlists) | 11 | 17 |
-| test | 92 | 109 |
+| build (sizing, devices, layout, netlists) | 11 | 19 |
+| test | 93 | 120 |
 | pending | 0 | 0 |
-| signoff adc_core: DRC, LVS and extraction of the comparator and the cdac, five benches and six faults | 251 | 339 |
-| total | 358 | 469 |
+| signoff adc_core: DRC, LVS and extraction of the comparator and the cdac, five benches and six faults | 238 | 349 |
+| total | 346 | 492 |
 
-The linearity bench runs 34 times in the signoff step (the three corners, the nominal tt run and 30 samples), at about 10 s of one core each, and the two DNL faults each rebuild the cdac and run it at the three corners. On 2 cores the spec group took 144 s and the six faults 173 s. The test step holds the schematic acceptance at the three corners (about 14 s) and the ngspice loop tests (about 30 s). The limit is 60 minutes on 2 cores.
+The linearity bench runs 34 times in the signoff step (the three corners, the nominal tt run and 30 samples), at about 10 s of one core each, and the two DNL faults each rebuild the cdac and run it at the three corners. On 2 cores the spec group took 146 s and the six faults 178 s. The test step holds the schematic acceptance at the three corners (about 14 s) and the ngspice loop tests (about 30 s). The limit is 60 minutes on 2 cores.

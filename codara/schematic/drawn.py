@@ -5,7 +5,6 @@ from pathlib import Path
 
 from codara.blocks.circuit import KIT
 from codara.blocks.comparator import comparator
-from codara.schematic.benches import BENCHES
 from codara.schematic.xschem import FOLDER, number
 
 CELLS = ("preamp", "latch", "srlatch", "comparator")

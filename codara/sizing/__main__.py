@@ -8,8 +8,9 @@ from codara.blocks.circuit import SIZING
 from codara.sizing.cdac import size_cdac
 from codara.sizing.comparator import size_comparator
 from codara.sizing.parasitic import REPORT
+from codara.sizing.switches import size_switches
 
-GENERATOR = "python3 -m codara.sizing --write (codara/sizing/comparator.py, codara/sizing/cdac.py)"
+GENERATOR = "python3 -m codara.sizing --write (codara/sizing/comparator.py, codara/sizing/cdac.py, codara/sizing/switches.py)"
 
 
 def bridge_parasitic(path=REPORT):
@@ -29,8 +30,9 @@ def build():
     size, figures = size_comparator(log=log)
     c_p, source = bridge_parasitic()
     cdac, cdac_figures = size_cdac(c_p, source, log=log)
+    switches, switch_figures = size_switches(cdac_figures["unit_fF"]["high"], figures["preamp"], log=log)
     return {"generated_by": GENERATOR, "comparator": size, "comparator_figures": figures,
-            "cdac": cdac, "cdac_figures": cdac_figures}
+            "cdac": cdac, "cdac_figures": cdac_figures, "switches": switches, "switch_figures": switch_figures}
 
 
 def main():

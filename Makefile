@@ -44,7 +44,11 @@ netlists:
 
 signoff: setup all
 	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	  echo "stretch rows of $$name against signoff/pending"; \
+	  $(PYTHON) -m codara.checks.pending --report build/signoff/$$name/report.json \
+	    --limits signoff/$$name.limits.toml --pending signoff/pending || status=1; \
 	done; exit $$status
 
 # the offset test runs Monte Carlo on the drawn preamp and the bridge test reads the cdac's

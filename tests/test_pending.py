@@ -9,13 +9,12 @@ from pathlib import Path
 
 import pytest
 
+from codara.checks.pending import STRETCH, PendingError, parse_pending, stretch_key_problems
+
 ROOT = Path(__file__).resolve().parents[1]
 SIGNOFF = ROOT / "signoff"
 CONFIGURATIONS = ("adc_core", "primitives", "trim_rom")
 UNBUILT_KINDS = ("cells", "faults", "views", "study", "cases")
-
-KEY = re.compile(r"[A-Za-z0-9_*.-]+:[A-Za-z0-9_]+(:\S+)?")
-ROW = re.compile(r"(?P<key>\S+)\s{2,}(?P<reason>\S.*)")
 
 
 @dataclass
@@ -24,27 +23,6 @@ class Configuration:
     benches: set
     cells: set
     faults: set
-
-
-class PendingError(ValueError):
-    pass
-
-
-def parse_pending(path):
-    rows = {}
-
-    # read one row a line
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = ROW.fullmatch(line.rstrip())
-        if not match or not KEY.fullmatch(match["key"]):
-            raise PendingError(f"{path}:{number}: not a 'KEY  reason' row: {line!r}")
-        key, reason = match["key"], match["reason"].strip()
-        if key in rows:
-            raise PendingError(f"{path}:{number}: {key} is listed twice")
-        rows[key] = reason
-    return rows
 
 
 def read_limits(folder, names):
@@ -125,6 +103,8 @@ def check_pending(pending, limits, configurations):
         parts = key.split(":")
         if parts[0] == "unbuilt":
             problems.extend(check_unbuilt(key, parts, configurations))
+        elif parts[0] == STRETCH:
+            problems.extend(stretch_key_problems(key, limits))
         elif parts[0] in limits and parts[1] == "spec":
             if len(parts) != 3 or not any(fnmatch.fnmatchcase(row, parts[2]) for row in limits[parts[0]]):
                 problems.append(f"{key} names no row of {parts[0]}.limits.toml")
@@ -336,6 +316,34 @@ def test_unknown_unbuilt_kind_fails(project):
         print(f"judging malformed unbuilt row {key}")
         problems = judge(project, "alpha:spec:phase  open\n" + BETA_ROWS + f"{key}  not built\n")
         assert len(problems) == 1 and "unbuilt:KIND:NAME" in problems[0]
+
+
+def test_stretch_key_of_stretch_row_passes(project):
+    for key in ("stretch:alpha:speed", "stretch:beta:speed"):
+        print(f"judging stretch row {key}")
+        assert judge(project, "alpha:spec:phase  open\n" + BETA_ROWS + f"{key}  missed by 0.5 ns\n") == []
+
+
+def test_stretch_key_of_binding_row_fails(project):
+    print("judging stretch:alpha:gain, a binding row")
+    problems = judge(project, "alpha:spec:phase  open\n" + BETA_ROWS + "stretch:alpha:gain  missed\n")
+    assert len(problems) == 1 and "binding row" in problems[0]
+
+
+def test_stretch_key_of_unknown_row_fails(project):
+    for key in ("stretch:alpha:sped", "stretch:alpha:*"):
+        print(f"judging {key}, which names no row")
+        problems = judge(project, "alpha:spec:phase  open\n" + BETA_ROWS + f"{key}  missed\n")
+        assert problems == [f"{key} names no row of alpha.limits.toml"]
+
+
+def test_malformed_stretch_key_fails(project):
+    for key, message in (("stretch:alpha", "is not stretch:CONFIG:ROW"),
+                         ("stretch:alpha:speed:tt", "is not stretch:CONFIG:ROW"),
+                         ("stretch:gamma:speed", "names no configuration")):
+        print(f"judging malformed stretch row {key}")
+        problems = judge(project, "alpha:spec:phase  open\n" + BETA_ROWS + f"{key}  missed\n")
+        assert len(problems) == 1 and message in problems[0]
 
 
 def test_empty_reason_is_caught():

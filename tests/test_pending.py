@@ -105,6 +105,10 @@ def check_pending(pending, limits, configurations):
             problems.extend(check_unbuilt(key, parts, configurations))
         elif parts[0] == STRETCH:
             problems.extend(stretch_key_problems(key, limits))
+        elif parts[0] == "plan":
+            # a bound of the plan that one of the project's own benches holds, missed
+            if len(parts) != 3 or not all(parts):
+                problems.append(f"{key} is not plan:BLOCK:FIGURE")
         elif parts[0] in limits and parts[1] == "spec":
             if len(parts) != 3 or not any(fnmatch.fnmatchcase(row, parts[2]) for row in limits[parts[0]]):
                 problems.append(f"{key} names no row of {parts[0]}.limits.toml")
@@ -335,6 +339,16 @@ def test_stretch_key_of_unknown_row_fails(project):
         print(f"judging {key}, which names no row")
         problems = judge(project, "alpha:spec:phase  open\n" + BETA_ROWS + f"{key}  missed\n")
         assert problems == [f"{key} names no row of alpha.limits.toml"]
+
+
+def test_plan_keys(project):
+    base = "alpha:spec:phase  open\n" + BETA_ROWS
+    print("judging a missed bound of the plan")
+    assert judge(project, base + "plan:switches:track_tau  missed at one crossing\n") == []
+    for key in ("plan:switches", "plan:switches:track_tau:tt"):
+        print(f"judging malformed plan row {key}")
+        problems = judge(project, base + f"{key}  missed\n")
+        assert len(problems) == 1 and "plan:BLOCK:FIGURE" in problems[0]
 
 
 def test_malformed_stretch_key_fails(project):

@@ -1,5 +1,6 @@
 """Channel router"""
 
+import math
 from dataclasses import dataclass, field
 
 from codara.layout.geometry import rect, snap, stack, via
@@ -11,6 +12,8 @@ TRACK_PITCH = 0.7
 CHANNEL_MARGIN = 1.0
 STEP = 0.05
 EDGE = 0.2
+TRACK_END = 0.3
+SHARE_SPACE = 0.14
 
 
 @dataclass
@@ -40,6 +43,7 @@ class Channel:
     pins: list
     tracks: dict = field(default_factory=dict)
     risers: list = field(default_factory=list)
+    margin: float = CHANNEL_MARGIN
 
     def order_tracks(self, first=(), last=()):
         # put the named nets at the ends and the rest by where they are served from
@@ -50,13 +54,48 @@ class Channel:
         fixed = [net for net in (*first, *last) if net in counts]
         middle = sorted((net for net in counts if net not in fixed), key=lambda net: (counts[net][1] / sum(counts[net]), net))
         nets = [net for net in first if net in counts] + middle + [net for net in last if net in counts]
-        start = self.bottom + CHANNEL_MARGIN
+        start = self.bottom + self.margin
         self.tracks = {net: snap(start + index * TRACK_PITCH) for index, net in enumerate(nets)}
+        return self.tracks
+
+    def pack_tracks(self, first=(), last=(), edge=()):
+        """Tracks in the order of order_tracks, with nets whose tracks cannot meet sharing one.
+
+        Each net takes the lowest track on which its reach keeps the metal2 spacing from every
+        net already there. The reach runs from its leftmost to its rightmost possible riser, and
+        for the nets in `edge` from the cell's left edge, where their ports are drawn.
+        """
+        order = list(self.order_tracks(first, last))
+        reach = {}
+        for pin in self.pins:
+            low, high = pin.x0 + EDGE - TRACK_END, pin.x1 - EDGE + TRACK_END
+            if pin.net in reach:
+                low, high = min(low, reach[pin.net][0]), max(high, reach[pin.net][1])
+            reach[pin.net] = (low, high)
+        for net in edge:
+            if net in reach:
+                reach[net] = (-math.inf, reach[net][1])
+
+        # fill the tracks from the bottom, in order
+        taken = []
+        index = {}
+        for net in order:
+            low, high = reach[net]
+            for number, spans in enumerate(taken):
+                if all(high + SHARE_SPACE <= start or end + SHARE_SPACE <= low for start, end in spans):
+                    break
+            else:
+                number = len(taken)
+                taken.append([])
+            taken[number].append((low, high))
+            index[net] = number
+        start = self.bottom + self.margin
+        self.tracks = {net: snap(start + index[net] * TRACK_PITCH) for net in order}
         return self.tracks
 
     @property
     def top(self):
-        return snap(max(self.tracks.values()) + CHANNEL_MARGIN)
+        return snap(max(self.tracks.values()) + self.margin)
 
     def span(self, pin, track):
         half = RISER_WIDTH / 2
@@ -89,7 +128,7 @@ class Channel:
         spans = {}
         for net in self.tracks:
             xs = [riser.x for riser in self.risers if riser.net == net]
-            spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
+            spans[net] = (min(xs) - TRACK_END, max(xs) + TRACK_END)
 
         # give both nets of a differential pair the same track length, so they load alike
         for first, second in pairs:

@@ -6,6 +6,7 @@ import pytest
 
 from codara import ROOT
 from codara.cells import picture
+from codara.schematic.drawn import COPIES
 
 FIGURES = ROOT / "doc" / "figures"
 LAYOUT = ROOT / "build" / "gds" / "comparator.gds"
@@ -17,8 +18,10 @@ def test_schematic_figures_current(tmp_path):
                             capture_output=True, text=True)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
-    schematics = sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
+    # the sized copies of the DAC switch share the figure of the drawn sheet
+    schematics = sorted(path.stem for path in (ROOT / "xschem").glob("*.sch") if path.stem not in COPIES)
     assert sorted(path.stem for path in tmp_path.glob("*.svg")) == schematics
+    assert not [name for name in COPIES if (FIGURES / f"{name}.svg").exists()], "a sized copy has a figure"
     for name in schematics:
         print(f"comparing {name}.svg")
         committed = FIGURES / f"{name}.svg"

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* Drawn in xschem. make schematics leaves it as drawn.
+* Schematic source with wires, in xschem's format. make schematics leaves it as drawn.
 }
 G {}
 K {}

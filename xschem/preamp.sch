@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* Drawn in xschem. make schematics keeps the W, L and nf of its devices in step with design/sizing.json and changes nothing else.
+* Schematic source with wires, in xschem's format. make schematics keeps the W, L and nf of its devices in step with design/sizing.json and changes nothing else.
 }
 G {}
 K {}

@@ -4,53 +4,77 @@ import sys
 
 from codara import ROOT
 from codara.blocks.cdac import cdac
+from codara.blocks.comparator import comparator
+from codara.blocks.switches import switch_cells
 from codara.schematic import benches, drawn
-from codara.schematic.xschem import check_netlist, generate_cdac, netlist
+from codara.schematic.xschem import FOLDER, NETLISTS, check_netlist, generate_cdac, netlist
 
 
 def log(text):
     print(text, flush=True)
 
 
-def main(steps):
-    # size the drawn schematics and write the cdac array
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def tables():
+    """Every netlisted cell with the circuit table that its netlist must match."""
+    yield "comparator", comparator()
+    yield "cdac", cdac()
+    for cell in switch_cells():
+        yield cell.name, [cell]
+
+
+def main(steps, folder=FOLDER, output=NETLISTS):
+    # size the drawn schematics, copy the DAC switch for each group and write the cdac array
     if "schematics" in steps:
         try:
-            changed = drawn.update()
+            changed = drawn.update(folder)
+            copies = drawn.write_copies(folder)
         except drawn.SizeError as error:
             log(f"schematic: {error}")
             return 1
         for path in changed:
-            log(f"schematic: resized {path.relative_to(ROOT)}")
+            log(f"schematic: resized {shown(path)}")
         log(f"schematic: {len(drawn.CELLS) - len(changed)} drawn schematics already in step with the sizing")
-        for path in generate_cdac():
-            log(f"schematic: wrote {path.relative_to(ROOT)}")
+        for path in copies:
+            log(f"schematic: wrote {shown(path)}")
+        current = 2 * len(drawn.COPIES) - len(copies)
+        log(f"schematic: {current} files of the sized {drawn.SWITCH} copies already current")
+        for path in generate_cdac(folder):
+            log(f"schematic: wrote {shown(path)}")
 
-    # netlist and compare with the table
+    # netlist and compare with the tables
     if "netlist" in steps:
-        for cell, table in (("comparator", None), ("cdac", cdac)):
+        failed = []
+        for cell, table in tables():
             try:
-                path = netlist(log=log, cell=cell)
+                path = netlist(folder, output, log=log, cell=cell)
             except RuntimeError as error:
                 log(f"schematic: {error}")
                 return 1
-            log(f"schematic: wrote {path.relative_to(ROOT)}")
-            problems = check_netlist(path, table() if table else None)
+            log(f"schematic: wrote {shown(path)}")
+            problems = check_netlist(path, table)
             for problem in problems:
                 log(f"schematic: {problem}")
             if problems:
                 log(f"schematic: {len(problems)} differences between the {cell} netlist and the circuit table")
-                return 1
-            log(f"schematic: {cell} netlist agrees with the circuit table")
+                failed.append(cell)
+            else:
+                log(f"schematic: {cell} netlist agrees with the circuit table")
+        if failed:
+            log(f"schematic: netlists that disagree with their tables: {' '.join(failed)}")
+            return 1
 
         # testbench decks
         try:
-            decks = benches.netlist(log=log)
+            decks = benches.netlist(folder, log=log)
         except RuntimeError as error:
             log(f"bench: {error}")
             return 1
         for path in decks:
-            log(f"bench: wrote {path.relative_to(ROOT)}")
+            log(f"bench: wrote {shown(path)}")
     return 0
 
 

@@ -14,7 +14,7 @@ N 180 -100 320 -100 {}
 N 280 0 280 580 {}
 N 280 580 280 740 {}
 N 280 580 680 580 {}
-N 280 740 3600 740 {}
+N 280 740 4060 740 {}
 N 320 -100 320 -30 {}
 N 320 -100 520 -100 {}
 N 320 -30 320 0 {}
@@ -44,7 +44,7 @@ N 720 580 720 610 {}
 N 720 610 720 680 {}
 N 720 680 1020 680 {}
 N 860 -200 860 300 {}
-N 860 -200 3940 -200 {}
+N 860 -200 4480 -200 {}
 N 860 300 920 300 {}
 N 920 0 920 300 {}
 N 920 0 980 0 {}
@@ -60,7 +60,7 @@ N 1020 580 1020 610 {}
 N 1020 610 1020 680 {}
 N 1020 680 1360 680 {}
 N 1140 -180 1140 300 {}
-N 1140 -180 3920 -180 {}
+N 1140 -180 4460 -180 {}
 N 1140 300 1240 300 {}
 N 1240 0 1240 300 {}
 N 1240 0 1320 0 {}
@@ -131,9 +131,9 @@ N 2440 680 2780 680 {}
 N 2480 580 2540 580 {}
 N 2540 0 2540 580 {}
 N 2540 580 2540 760 {}
-N 2540 760 3820 760 {}
+N 2540 760 4360 760 {}
 N 2620 -160 2620 300 {}
-N 2620 -160 3900 -160 {}
+N 2620 -160 4440 -160 {}
 N 2620 300 2680 300 {}
 N 2680 0 2680 300 {}
 N 2680 0 2740 0 {}
@@ -182,63 +182,90 @@ N 3420 580 3420 610 {}
 N 3420 610 3420 680 {}
 N 3420 680 3700 680 {}
 N 3600 -220 3600 0 {}
-N 3600 -220 3960 -220 {}
+N 3600 -220 4500 -220 {}
 N 3600 0 3600 300 {}
 N 3600 0 3660 0 {}
 N 3600 300 3600 580 {}
-N 3600 580 3600 740 {}
 N 3600 580 3660 580 {}
 N 3700 -100 3700 -30 {}
+N 3700 -100 3940 -100 {}
 N 3700 -30 3700 0 {}
 N 3700 30 3700 300 {}
 N 3700 300 3700 550 {}
-N 3700 300 3820 300 {}
+N 3700 300 3840 300 {}
 N 3700 580 3700 610 {}
 N 3700 610 3700 680 {}
-N 3700 680 4340 680 {}
-N 3820 300 3820 760 {}
-N 3900 -160 3900 580 {}
-N 3900 580 4300 580 {}
-N 3920 -180 3920 500 {}
-N 3920 500 4250 500 {}
-N 3940 -200 3940 100 {}
-N 3940 100 4250 100 {}
-N 3960 -220 3960 0 {}
-N 3960 0 4300 0 {}
-N 4090 300 4160 300 {}
-N 4160 180 4160 300 {}
-N 4160 180 4220 180 {}
-N 4160 300 4160 420 {}
-N 4160 420 4220 420 {}
-N 4250 100 4250 140 {}
-N 4250 180 4250 270 {}
-N 4250 330 4250 420 {}
-N 4250 460 4250 500 {}
-N 4280 180 4340 180 {}
-N 4280 420 4340 420 {}
-N 4340 -80 4340 -30 {}
-N 4340 -80 4420 -80 {}
-N 4340 0 4460 0 {}
-N 4340 30 4340 180 {}
-N 4340 180 4340 300 {}
-N 4340 300 4340 420 {}
-N 4340 300 4480 300 {}
-N 4340 420 4340 550 {}
-N 4340 580 4340 610 {}
-N 4340 610 4340 680 {}
-N 4340 680 4480 680 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=mp_sample_p_c L=0.15 W=5.28 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=mp_sample_p_b L=0.15 W=5.28 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=mp_sample_p_a L=0.15 W=5.28 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=mn_sample_p_a L=0.15 W=5.28 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=mn_sample_p_b L=0.15 W=5.28 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 580 0 0 {name=mn_sample_p_c L=0.15 W=5.28 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3700 680 3940 680 {}
+N 3840 0 3840 300 {}
+N 3840 0 3900 0 {}
+N 3840 300 3840 580 {}
+N 3840 580 3900 580 {}
+N 3940 -100 3940 -30 {}
+N 3940 -100 4240 -100 {}
+N 3940 -30 3940 0 {}
+N 3940 30 3940 300 {}
+N 3940 300 3940 550 {}
+N 3940 300 4060 300 {}
+N 3940 580 3940 610 {}
+N 3940 610 3940 680 {}
+N 3940 680 4240 680 {}
+N 4060 300 4060 740 {}
+N 4060 300 4140 300 {}
+N 4140 0 4140 300 {}
+N 4140 0 4200 0 {}
+N 4140 300 4140 580 {}
+N 4140 580 4200 580 {}
+N 4240 -100 4240 -30 {}
+N 4240 -30 4240 0 {}
+N 4240 30 4240 300 {}
+N 4240 300 4240 550 {}
+N 4240 300 4360 300 {}
+N 4240 580 4240 610 {}
+N 4240 610 4240 680 {}
+N 4240 680 4880 680 {}
+N 4360 300 4360 760 {}
+N 4440 -160 4440 580 {}
+N 4440 580 4840 580 {}
+N 4460 -180 4460 500 {}
+N 4460 500 4790 500 {}
+N 4480 -200 4480 100 {}
+N 4480 100 4790 100 {}
+N 4500 -220 4500 0 {}
+N 4500 0 4840 0 {}
+N 4630 300 4700 300 {}
+N 4700 180 4700 300 {}
+N 4700 180 4760 180 {}
+N 4700 300 4700 420 {}
+N 4700 420 4760 420 {}
+N 4790 100 4790 140 {}
+N 4790 180 4790 270 {}
+N 4790 330 4790 420 {}
+N 4790 460 4790 500 {}
+N 4820 180 4880 180 {}
+N 4820 420 4880 420 {}
+N 4880 -80 4880 -30 {}
+N 4880 -80 4960 -80 {}
+N 4880 0 5000 0 {}
+N 4880 30 4880 180 {}
+N 4880 180 4880 300 {}
+N 4880 300 4880 420 {}
+N 4880 300 5020 300 {}
+N 4880 420 4880 550 {}
+N 4880 580 4880 610 {}
+N 4880 610 4880 680 {}
+N 4880 680 5020 680 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=mp_sample_p_c L=0.15 W=5.46 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=mp_sample_p_b L=0.15 W=5.46 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=mp_sample_p_a L=0.15 W=5.46 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=mn_sample_p_a L=0.15 W=5.46 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=mn_sample_p_b L=0.15 W=5.46 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 580 0 0 {name=mn_sample_p_c L=0.15 W=5.46 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 380 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 480 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 0 0 0 {name=l3 sig_type=std_logic lab=sample}
 C {ipin.sym} 680 380 0 0 {name=p1 lab=sample}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=mp_sample_n L=0.15 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 580 0 0 {name=mn_sample_n L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=mp_sample_n L=0.15 W=1.65 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 580 0 0 {name=mn_sample_n L=0.15 W=1.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 0 0 0 {name=mp_convert_on_b L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 100 0 0 {name=mp_convert_on_a L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 580 0 0 {name=mn_convert_on_b L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -248,39 +275,43 @@ C {lab_pin.sym} 1320 100 0 0 {name=l5 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 1560 580 0 0 {name=l6 sig_type=std_logic lab=sample}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 0 0 0 {name=mp_convert_b L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 580 0 0 {name=mn_convert_b L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2060 0 0 1 {name=mp_ground_on_c L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=mp_ground_on_b L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=mp_ground_on_a L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 580 0 0 {name=mn_ground_on_a L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 580 0 0 {name=mn_ground_on_b L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 580 0 1 {name=mn_ground_on_c L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 0 0 1 {name=mp_ground_on_c L=0.15 W=3.98 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=mp_ground_on_b L=0.15 W=3.98 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=mp_ground_on_a L=0.15 W=3.98 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 580 0 0 {name=mn_ground_on_a L=0.15 W=1.33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 580 0 0 {name=mn_ground_on_b L=0.15 W=1.33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 580 0 1 {name=mn_ground_on_c L=0.15 W=1.33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 100 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2160 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {ipin.sym} 2000 100 0 0 {name=p2 lab=bit}
 C {lab_pin.sym} 2200 580 0 0 {name=l9 sig_type=std_logic lab=bit}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 0 0 0 {name=mp_ground_b L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 580 0 0 {name=mn_ground_b L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=mp_reference_b_c L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=mp_reference_b_a L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=mp_reference_b_b L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 380 0 0 {name=mn_reference_b_a L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 480 0 0 {name=mn_reference_b_b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 580 0 0 {name=mn_reference_b_c L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 0 0 0 {name=mp_ground_b L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 580 0 0 {name=mn_ground_b L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=mp_reference_b_c L=0.15 W=6.72 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=mp_reference_b_a L=0.15 W=6.72 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=mp_reference_b_b L=0.15 W=6.72 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 380 0 0 {name=mn_reference_b_a L=0.15 W=6.72 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 480 0 0 {name=mn_reference_b_b L=0.15 W=6.72 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 580 0 0 {name=mn_reference_b_c L=0.15 W=6.72 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3540 380 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3540 480 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3380 0 0 0 {name=l12 sig_type=std_logic lab=bit}
 C {lab_pin.sym} 3380 480 0 0 {name=l13 sig_type=std_logic lab=bit}
-C {sky130_fd_pr/pfet_01v8.sym} 3680 0 0 0 {name=mp_reference_on L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3680 580 0 0 {name=mn_reference_on L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3680 0 0 0 {name=mp_reference_on L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 580 0 0 {name=mn_reference_on L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 0 0 0 {name=mp_reference_off L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 580 0 0 {name=mn_reference_off L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4220 0 0 0 {name=mp_reference_late L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4220 580 0 0 {name=mn_reference_late L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {iopin.sym} 180 -100 0 1 {name=p3 lab=vdd}
-C {iopin.sym} 4480 680 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4320 0 0 0 {name=mreference L=0.15 W=4.53 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 580 0 0 {name=mground L=0.15 W=1.32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {ipin.sym} 4420 -80 0 1 {name=p5 lab=vref}
-C {lab_pin.sym} 4460 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4250 160 3 1 {name=mgate_p L=0.15 W=31.68 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4250 440 1 1 {name=mgate_n L=0.15 W=9.6 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4250 270 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4250 330 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {ipin.sym} 4090 300 0 0 {name=p6 lab=in}
-C {opin.sym} 4480 300 0 0 {name=p7 lab=plate}
+C {iopin.sym} 5020 680 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4860 0 0 0 {name=mreference L=0.15 W=40.32 nf=21 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4860 580 0 0 {name=mground L=0.15 W=11.94 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {ipin.sym} 4960 -80 0 1 {name=p5 lab=vref}
+C {lab_pin.sym} 5000 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4790 160 3 1 {name=mgate_p L=0.15 W=32.64 nf=17 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4790 440 1 1 {name=mgate_n L=0.15 W=9.85 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4790 270 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4790 330 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {ipin.sym} 4630 300 0 0 {name=p6 lab=in}
+C {opin.sym} 5020 300 0 0 {name=p7 lab=plate}

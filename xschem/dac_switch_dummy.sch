@@ -131,8 +131,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1540 580 0 0 {name=mn_ground_b L=0.15 W=0.65 nf=1
 C {iopin.sym} 180 -100 0 1 {name=p2 lab=vdd}
 C {iopin.sym} 2300 680 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 580 0 0 {name=mground L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2070 160 3 1 {name=mgate_p L=0.15 W=1.98 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2070 440 1 1 {name=mgate_n L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2070 160 3 1 {name=mgate_p L=0.15 W=2.9 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2070 440 1 1 {name=mgate_n L=0.15 W=0.88 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2070 270 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2070 330 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {ipin.sym} 1910 300 0 0 {name=p4 lab=in}

@@ -20,6 +20,11 @@ def cell_name(group):
     return f"dac_switch_{group}"
 
 
+def skewed(logic, threshold):
+    """Inverter sizes whose switching point sits near vss (low) or near vdd (high)."""
+    return {"inverter_n": logic[f"sense_{threshold}_n"], "inverter_p": logic[f"sense_{threshold}_p"]}
+
+
 def inverter(add, logic, output, source):
     add(expand(f"mn_{output}", logic["inverter_n"], (output, source, "vss", "vss")))
     add(expand(f"mp_{output}", logic["inverter_p"], (output, source, "vdd", "vdd")))
@@ -68,7 +73,7 @@ def dac_switch(group, size, logic):
 
     # input gate while sampling, once both reference gates are off
     drivers = {**logic, **size["drivers"]}
-    nand(add, drivers, "sample_p", ("sample", "ground_b", "reference_b"))
+    nand(add, drivers, "sample_p", ("sample", "ground_b", "reference_off"))
     inverter(add, drivers, "sample_n", "sample_p")
 
     # conversion once the input gate's NMOS is off
@@ -76,12 +81,18 @@ def dac_switch(group, size, logic):
     inverter(add, logic, "convert_b", "convert_on")
 
     # ground for a low bit, once the vref gate is off
-    nor(add, logic, "ground_on", ("convert_b", "bit", "reference_on"))
-    inverter(add, logic, "ground_b", "ground_on")
+    nor(add, {**logic, **size["path_drivers"]}, "ground_on", ("convert_b", "bit", "reference_late"))
+    inverter(add, {**logic, **skewed(logic, "low")}, "ground_b", "ground_on")
 
     # vref for a high bit, once the ground gate is off
-    nand(add, logic, "reference_b", ("convert_on", "bit", "ground_b"))
-    inverter(add, logic, "reference_on", "reference_b")
+    nand(add, {**logic, **size["path_drivers"]}, "reference_b", ("convert_on", "bit", "ground_b"))
+
+    # Sense the vref gate with an inverter that switches near vdd, and wait two more stages
+    # before the other paths may close, because a gate that sees reference_b at mid-rail acts
+    # while the wide vref PMOS still conducts.
+    inverter(add, {**logic, **skewed(logic, "high")}, "reference_on", "reference_b")
+    inverter(add, logic, "reference_off", "reference_on")
+    inverter(add, logic, "reference_late", "reference_off")
     return cell
 
 

@@ -36,6 +36,14 @@ TRACK_TAU_TARGET_NS = 0.9
 # of 1 ns there would need about 20 times the width, so that crossing is held to track settling only.
 TRACK_TAU_EXCEPTIONS = ("ss_cold",)
 DRIVER_FANOUT = 6
+# wiring and junctions on a cell's plate: the extracted cells of commit d1e03d0 tracked 20 to
+# 47 fF slower than their group's capacitance alone, whatever the group
+PLATE_PARASITIC_FF = 40.0
+# A grounded plate rises by the input gate's off-state leakage times the ground path's
+# resistance, and a plate at vref falls likewise. The error follows the input and the code.
+HOLD_LSB = 0.1
+# an LSB-array plate reaches the top plate through the bridge, divided by about 32
+BRIDGE_DIVISION = 32
 DELAY_TOLERANCE_NS = 0.02
 # the top plate of one side: 31 MSB units, the bridge in series with the LSB array, and the comparator input
 TOP_PLATE_UNITS = 33
@@ -46,6 +54,8 @@ LOGIC = {
     "nand3_n": ("nfet_01v8", 1.0), "nand3_p": ("pfet_01v8", 1.0),
     "nor2_n": ("nfet_01v8", 0.65), "nor2_p": ("pfet_01v8", 2.0),
     "nor3_n": ("nfet_01v8", 0.65), "nor3_p": ("pfet_01v8", 2.0),
+    "sense_low_n": ("nfet_01v8", 2.0), "sense_low_p": ("pfet_01v8", 0.42),
+    "sense_high_n": ("nfet_01v8", 0.42), "sense_high_p": ("pfet_01v8", 2.0),
 }
 MODELS = {"gate_n": "nfet_01v8_lvt", "gate_p": "pfet_01v8", "ground": "nfet_01v8", "reference": "pfet_01v8"}
 
@@ -93,6 +103,8 @@ def resistance_deck(corner):
               f"xtn highcm vdd lowcm 0 {KIT}nfet_01v8_lvt w=1 l={LENGTH} nf=1",
               "vlowcmp lowcmp 0 {vcm - 0.025}", f"vhighcmp highcmp lowcmp {probe}",
               f"xtp highcmp 0 lowcmp vdd {KIT}pfet_01v8 w=1 l={LENGTH} nf=1"]
+    lines += [f"vleakn leakn 0 {{vdd}}", f"xleakn leakn 0 0 0 {KIT}nfet_01v8_lvt w=1 l={LENGTH} nf=1",
+              f"vleakp leakp 0 0", f"xleakp leakp vdd vdd vdd {KIT}pfet_01v8 w=1 l={LENGTH} nf=1"]
     printed = ["ground", "reference"] + [f"gn{level}" for level in range(INPUT_LEVELS)] \
         + [f"gp{level}" for level in range(INPUT_LEVELS)] + ["tn", "tp"]
     sources = {"ground": "vground", "reference": "vreference", "tn": "vhighcm", "tp": "vhighcmp"}
@@ -101,19 +113,22 @@ def resistance_deck(corner):
     control = [".control", "op"]
     for name in printed:
         control.append(f"let r_{name} = {PROBE_V} / abs(i({sources[name]})) / 1000")
-    control.append("print " + " ".join(f"r_{name}" for name in printed))
+    control += ["let leak_n = abs(i(vleakn)) * 1e9", "let leak_p = abs(i(vleakp)) * 1e9"]
+    control.append("print " + " ".join(f"r_{name}" for name in printed) + " leak_n leak_p")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def resistances(corner):
-    """On-resistance of 1 um in kohm, with the gate devices as lists over the input range."""
+    """On-resistance of 1 um in kohm, with the gate devices as lists over the input range, and the
+    off-state leakage of 1 um of each gate device with vdd across it, in nA."""
     values = run(resistance_deck(corner))
     try:
         return {"ground": values["r_ground"], "reference": values["r_reference"],
                 "gate_n": [values[f"r_gn{level}"] for level in range(INPUT_LEVELS)],
                 "gate_p": [values[f"r_gp{level}"] for level in range(INPUT_LEVELS)],
-                "top_n": values["r_tn"], "top_p": values["r_tp"]}
+                "top_n": values["r_tn"], "top_p": values["r_tp"],
+                "leak_n": values["leak_n"], "leak_p": values["leak_p"]}
     except KeyError as error:
         raise RuntimeError(f"the on-resistance run at {corner.name} printed no {error}") from None
 
@@ -156,9 +171,10 @@ def gate_resistance(width_n, width_p, unit_n, unit_p):
     return max(1 / (width_n / rn + width_p / rp) for rn, rp in zip(unit_n, unit_p))
 
 
-def gate_widths(load_pF, corners):
+def gate_widths(group_pF, corners):
     """The least total width of lvt NMOS and PMOS that keeps the gate's time constant within
     TRACK_TAU_TARGET_NS over the input range, and within the track settling bound, at every corner."""
+    load_pF = group_pF + PLATE_PARASITIC_FF * 1e-3
     best = None
     for tenths in range(0, 81):
         ratio = tenths / 10
@@ -235,13 +251,40 @@ def size_groups(unit_high_fF, tau_msb_ns, tau_lsb_ns, worst):
         load = units * unit_high_fF * 1e-3
         tau = tau_lsb_ns if group.startswith("lsb") or group == "dummy" else tau_msb_ns
         width_n, width_p = gate_widths(load, worst["gate"])
-        size = {"gate_n": mos(MODELS["gate_n"], width_n), "gate_p": mos(MODELS["gate_p"], width_p),
-                "ground": mos(MODELS["ground"], worst["ground"] * load / tau)}
+        size = {"gate_n": mos(MODELS["gate_n"], width_n), "gate_p": mos(MODELS["gate_p"], width_p)}
+        hold = hold_widths(size["gate_n"], size["gate_p"], worst["gate"], 1 if group.startswith("msb") else BRIDGE_DIVISION)
+        size["ground"] = mos(MODELS["ground"], max(worst["ground"] * load / tau, hold["ground"]))
         if group != "dummy":
-            size["reference"] = mos(MODELS["reference"], worst["reference"] * load / tau)
+            size["reference"] = mos(MODELS["reference"], max(worst["reference"] * load / tau, hold["reference"]))
+            size["path_drivers"] = path_driver_sizes(size["ground"], size["reference"])
         size["drivers"] = driver_sizes(size["gate_n"], size["gate_p"], 2 if group == "dummy" else 3)
         groups[group] = size
     return groups
+
+
+def hold_widths(gate_n, gate_p, corners, division=1):
+    """Ground and vref widths that keep the plate within HOLD_LSB against the gate's leakage.
+
+    The leakage is taken with the whole supply across both gate devices, at every corner, and
+    the path resistance from the same corner's on-resistance. A plate whose step reaches the top
+    plate divided by `division` may move that much more.
+    """
+    widths = {"ground": MIN_WIDTH, "reference": MIN_WIDTH}
+    for corner, values in corners.items():
+        vref = all_corners()[corner].vdd
+        allowed = HOLD_LSB * division * 2 * vref / 1024
+        leakage = (total_width(gate_n) * values["leak_n"] + total_width(gate_p) * values["leak_p"]) * 1e-9
+        for path in widths:
+            widths[path] = max(widths[path], values[path] * 1e3 * leakage / allowed)
+    return widths
+
+
+def path_driver_sizes(ground, reference):
+    """The NOR3 on the ground gate and the NAND3 on the vref gate, a fanout of DRIVER_FANOUT."""
+    nor_width = max(LOGIC["nor3_p"][1], total_width(ground) / DRIVER_FANOUT * 2)
+    nand_width = max(LOGIC["nand3_p"][1], total_width(reference) / DRIVER_FANOUT)
+    return {"nor3_p": mos("pfet_01v8", nor_width), "nor3_n": mos("nfet_01v8", max(LOGIC["nor3_n"][1], nor_width / 3)),
+            "nand3_p": mos("pfet_01v8", nand_width), "nand3_n": mos("nfet_01v8", nand_width)}
 
 
 def logic_sizes():
@@ -311,7 +354,7 @@ def size_switches(unit_high_fF, preamp, log=print):
     size = {"logic": logic, "groups": groups, "top": top}
     gate_taus = {}
     for group, values in groups.items():
-        load = (GROUPS.get(group, 1)) * unit_high_fF * 1e-3
+        load = GROUPS.get(group, 1) * unit_high_fF * 1e-3 + PLATE_PARASITIC_FF * 1e-3
         by_corner = {name: gate_resistance(total_width(values["gate_n"]), total_width(values["gate_p"]),
                                            entry["gate_n"], entry["gate_p"]) * load for name, entry in table.items()}
         slowest = max(by_corner, key=by_corner.get)
@@ -322,7 +365,8 @@ def size_switches(unit_high_fF, preamp, log=print):
         "on_resistance_kohm_um": {name: {"ground": round(values["ground"], 4), "reference": round(values["reference"], 4),
                                          "gate_n": [round(each, 4) for each in values["gate_n"]],
                                          "gate_p": [round(each, 4) for each in values["gate_p"]],
-                                         "top_n": round(values["top_n"], 4), "top_p": round(values["top_p"], 4)}
+                                         "top_n": round(values["top_n"], 4), "top_p": round(values["top_p"], 4),
+                                         "leak_n_na": round(values["leak_n"], 4), "leak_p_na": round(values["leak_p"], 4)}
                                   for name, values in table.items()},
         "timing_ns": {name: {key: round(value, 4) for key, value in values.items()} for name, values in taus.items()},
         "decode_ns": {name: {key: round(value, 4) for key, value in values.items()} for name, values in measured.items()},
@@ -338,6 +382,8 @@ def size_switches(unit_high_fF, preamp, log=print):
             "lsb": f"an LSB-array group moves the top plate by at most {LSB_ARRAY_STEP} LSB, so it may settle more slowly",
             "track": f"input gate time constant at most {TRACK_TAU_NS} ns over the input range at every corner but "
                      f"{', '.join(TRACK_TAU_EXCEPTIONS)}, and settling to {SETTLE_LSB} LSB within {TRACK_NS} ns everywhere",
+            "hold": f"input gate leakage with vdd across it times the path resistance at most {HOLD_LSB} LSB on the plate at every corner",
+            "plate_parasitic_fF": PLATE_PARASITIC_FF,
             "top": f"top plate of {TOP_PLATE_UNITS} units settles a step of {TOP_STEP_FRACTION} vref to {SETTLE_LSB} LSB "
                    f"within {TOP_TRACK_NS} ns at vcm",
             "budget_ns": {"latch_low": LATCH_HALF_NS, "register": REGISTER_DELAY_NS, "buffers": BUFFER_ALLOWANCE_NS},

@@ -35,7 +35,8 @@ devices:
 layout: devices
 	$(PYTHON) -m codara.cells layout
 
-# set the device sizes in the drawn schematics from design/sizing.json and write the cdac array
+# set the device sizes in the drawn schematics from design/sizing.json, and write the sized copy of the
+# DAC switch for every group and the cdac array
 schematics:
 	$(PYTHON) -m codara.schematic schematics
 
@@ -73,20 +74,24 @@ FIGURES ?= doc/figures
 doc: svg layout
 	$(PYTHON) -m codara.cells.picture build/gds/comparator.gds $(FIGURES)/comparator_layout.png
 
-# xschem needs a $HOME/.xschem, so it runs in a scratch home
+# xschem needs a $HOME/.xschem, so it runs in a scratch home, and the sized copies of dac_switch.sch
+# get no figure of their own
 svg:
 	@mkdir -p $(FIGURES) && home=$$(mktemp -d) && mkdir $$home/.xschem && \
-	for schematic in xschem/*.sch; do \
+	for schematic in $(filter-out xschem/dac_switch_msb%.sch xschem/dac_switch_lsb%.sch,$(wildcard xschem/*.sch)); do \
 	  figure=$(abspath $(FIGURES))/$$(basename $$schematic .sch).svg; rm -f $$figure; echo "doc: $$figure"; \
 	  HOME=$$home xschem -q -x --rcfile xschem/xschemrc --tcl "set dark_colorscheme 0" \
 	    --command "xschem zoom_full; xschem print svg $$figure; exit" $$schematic > /dev/null && \
 	  test -s $$figure || { echo "doc: xschem wrote no $$figure"; rm -rf $$home; exit 1; }; \
 	done; rm -rf $$home
 
-# comparator at the corner crossings, outside CI, after make signoff
+# comparator and switch cells at the corners and crossings, outside CI, after make signoff;
+# both studies run and write their tables before a miss in either fails the target
 characterise:
 	signoff extract signoff/adc_core.toml comparator
-	$(PYTHON) -m codara.characterise.crossings
+	cells=$$($(PYTHON) -m codara.characterise.switches --list-cells) && signoff extract signoff/adc_core.toml $$cells
+	@status=0; $(PYTHON) -m codara.characterise.crossings || status=1; \
+	$(PYTHON) -m codara.characterise.switches --workers $$(nproc) || status=1; exit $$status
 
 clean:
 	rm -rf build

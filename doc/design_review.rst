@@ -176,12 +176,18 @@ Findings on the plan
        rejects a pending row under which nothing fails, and a stretch row never
        fails, so listing sfdr, decision_time or area turned CI red.
      - major
-     - ``signoff/pending`` holds binding rows and ``unbuilt`` rows only.
-       Every ``unbuilt`` row must name a cell or fault that no configuration
-       holds yet.
+     - ``signoff/pending`` lists a missed stretch row under a key of the
+       project's own (``stretch:adc_core:sfdr``) with its best figure, never
+       under signoff's key. Every ``unbuilt`` row must name a cell or fault
+       that no configuration holds yet.
      - ``tests/test_pending.py`` reads the locked limits, the configurations
-       and the pending list, and fails on a stretch row, a missing binding row
-       or a stale ``unbuilt`` row.
+       and the pending list, and fails on a stretch row under signoff's key,
+       a missing binding row or a stale ``unbuilt`` row. After every
+       ``signoff run``, ``make signoff`` runs ``codara.checks.pending``,
+       which fails when a stretch row that signoff reports missed or not
+       measured is not listed, when one that it reports met still is, or
+       when the listed reason does not quote the reported figure
+       (``tests/test_stretch.py``).
 
 Two findings on the preamp loads were merged into finding 8.
 
@@ -261,6 +267,84 @@ kit's models and a numpy model of the split DAC.
        which also shows that full scale from the bit weights moves code 31 by
        480/1023 LSB, and the linearity bench, which measures the input weight
        in its twelfth analysis.
+
+Findings on the switch and whole-core plan
+------------------------------------------
+
+Before the switches and the whole core were built, the plan's switch, whole-core
+and conversion parts were worked through with the on-resistances and
+capacitances measured on this machine and small ngspice decks on the kit's
+combined models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The top plates leave the rails at the start of track. After code 31,
+       with the next input at code 992, ``sample`` and ``sample_top`` rose
+       together. The input gates carry the bottom plates from the old code to
+       the new input within about 1 ns, far faster than a top-plate gate sized
+       only to settle within track, so ``top_p`` peaked at 2.2 V to 2.3 V at
+       tt and 2.4 V to 2.5 V at ff_cold, and ``top_n`` fell to -0.5 V to
+       -0.6 V. The top-plate gate's junctions conduct, and the preamp input
+       device that is off sees about 2.4 V from gate to drain.
+     - major
+     - The register loads d = 512 at 450 ns, while ``sample`` is low, so the
+       bottom plates wait at the MSB trial pattern. ``sample_top`` rises at
+       0 ns and ``sample`` at 5 ns, and the step at a top plate stays under
+       about 0.9 vref/2.
+     - The rule is in the timing that every bench of the switches uses
+       (``codara/characterise/switches.py`` and ``tests/test_settling.py``
+       start track with ``sample_top`` 5 ns ahead of ``sample``, and the
+       top_switch bench holds a top plate of 33 units through a step of
+       0.45 vref). The conversion bench will print the lowest and highest
+       top-plate voltage over the whole transient at every corner and hold
+       them within -0.3 V and vdd + 0.3 V. It is not built yet
+       (``unbuilt:cases:msb_trial_preload``).
+   * - 19
+     - The trial settling budget left out the preamp. Its output time
+       constant was 0.65 ns, 0.73 ns and 0.58 ns at tt, ss and ff without load
+       and 1.25 ns to 1.43 ns with 20 fF of latch input. In cascade with a DAC
+       sized for 8.5 time constants in 13.6 ns, the error at the latch edge,
+       referred to the input, was 1.8 to 4.8 times the DAC-only figure, 0.18 to
+       0.5 LSB for a full step.
+     - major
+     - Settling is judged at the preamp output at the latch edge. The switch
+       sizing takes the DAC pole in cascade with the preamp pole, loaded by
+       the latch, at every corner and crossing.
+     - ``tests/test_sizing_switches.py``, which holds the cascade against the
+       sum of exponentials and a step-by-step integration, and a group's time
+       constant against a transient of the schematic cell, and
+       ``tests/test_settling.py``, which steps the word from 512 to 768 and
+       from 512 to 256 on the schematic core at tt and ss_hot and holds the
+       preamp's output at the latch edge within 0.1 LSB of its settled value.
+       The same study on the extracted core comes with the core's layout.
+   * - 20
+     - The conversion bench compared codes at their centres with a model that
+       had no comparator offset. A comparator with 2 mV of systematic offset
+       and 1.5 mV sigma passes both offset rows, yet moves every transition by
+       about 0.6 LSB, so all six code centres could decode wrongly on a design
+       that meets the specification.
+     - major
+     - The model takes the offset of the extracted comparator inside adc_core
+       at the same corner, found by the comparator_offset method, and the
+       bench prints it.
+     - Conversion bench, not built yet (``adc_core:spec:carry_codes``).
+   * - 21
+     - The two top-plate routes were to run on neighbouring tracks with ground
+       only outside the pair. Along their shared edge neither route has
+       grounded metal4 beside it, so the shield rule counts two missing
+       shields on a correct layout.
+     - minor
+     - The routes run in the order ground, top_p, ground, top_n, ground.
+     - Geometry bench on the built adc_core, not built yet
+       (``unbuilt:cells:adc_core``).
 
 Cases from a second review
 --------------------------

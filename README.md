@@ -2,7 +2,7 @@
 
 Codara is a Python 3.11 library of SKY130 layout primitives and the analog core of a 10-bit, 2 MS/s fully differential SAR ADC built from them. Supply and reference are 1.8 V and the common mode is 0.9 V. The core follows the reference paper's architecture: transmission-gate sampling switches, a 5+5-bit split MIM capacitor DAC with a bridge capacitor, and a comparator made of a preamp, a regenerative latch and a NAND SR latch. A via-programmed trim ROM of 8 words by 10 bits sits beside it.
 
-This release contains the comparator, the capacitor DAC and the linearity bench that measures the DAC's weights and converts with them. The switches, the whole core, the primitives library at three sizes, the trim ROM and the hand-over views follow, and every part of the specification that is not built yet is listed in `signoff/pending`.
+This release contains the comparator, the capacitor DAC, the linearity bench that measures the DAC's weights and converts with them, and the DAC and top-plate switch cells. The whole core, the primitives library at three sizes, the trim ROM and the hand-over views follow, and every part of the specification that is not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -24,17 +24,17 @@ Every package that the requirements name is served on this machine and on PyPI, 
 | target | what it does |
 |---|---|
 | `make sizing` | reruns the sizing code and checks `design/sizing.json` against it (`make sizing-write` rewrites the file) |
-| `make schematics` | sets the W, L and nf of every device in the drawn schematics in `xschem/` from `design/sizing.json`, and writes the generated cdac schematic and symbol |
+| `make schematics` | sets the W, L and nf of every device in the drawn schematics in `xschem/` from `design/sizing.json`, writes the sized copy of the DAC switch for every group (`xschem/dac_switch_msb16.sch` to `dac_switch_lsb1.sch`, with their symbols) and the generated cdac schematic and symbol |
 | `make devices` | draws every device with Magic's own sky130 generators in batch Magic (`magic/devices.tcl`) |
-| `make layout` | places and wires the devices with klayout.db into `build/gds/comparator.gds` and `build/gds/cdac.gds`, each with a manifest for the geometry check |
+| `make layout` | places and wires the devices with klayout.db into `build/gds/comparator.gds` and `build/gds/cdac.gds`, each with a manifest for the geometry check, and into one GDS for every switch cell |
 | `make bridge` | extracts the cdac, reads the C_p of its extracted view into `design/cdac_parasitic.json` and sizes the bridge again (run it after any change to the array's layout, and then rerun `tests/faults/make_bridge_unit_large.sh`, whose patch holds the bridge size) |
 | `make netlists` | netlists the schematics and testbenches with xschem into `build/netlists/` and `build/benches/` |
 | `make mc` | runs the offset bench with 300 Monte Carlo samples and the linearity bench on the schematic with 30, outside CI |
-| `make doc` | renders every schematic in `xschem/` to SVG with xschem and the comparator layout to PNG with KLayout, into `doc/figures/` |
+| `make doc` | renders every drawn or generated schematic in `xschem/` to SVG with xschem (the sized copies of the DAC switch get none) and the comparator layout to PNG with KLayout, into `doc/figures/` |
 | `make plots LABEL=...` | draws the DNL, INL and spectrum plots in `doc/figures/` from the linearity runs of the last `make signoff` |
 | `make lock` | copies the locked specification into `signoff/` |
 
-The comparator's schematics and its three testbenches are drawn in xschem, while its layout is placed from the circuit table in `codara/blocks/comparator.py`. LVS therefore compares two views made apart from each other, and a wrong connection in either one fails it. Sizes are kept only in `design/sizing.json`. `make schematics` sets the W, L and nf of each named device in the drawn files and changes nothing else, and the layout reads the same sizes through the table. A device of several units is drawn as one vector instance (`minp[3:0]`), which xschem netlists as four devices. `make netlists` also compares the comparator netlist with the table, device by device, matching the drawing's unnamed internal nets to the table's through the devices that they join. The cdac is a regular array, so its schematic and symbol are generated from `codara/blocks/cdac.py` and say so in their first lines.
+The comparator's schematics and its three testbenches are drawn in xschem, while its layout is placed from the circuit table in `codara/blocks/comparator.py`. LVS therefore compares two views made apart from each other, and a wrong connection in either one fails it. Sizes are kept only in `design/sizing.json`. `make schematics` sets the W, L and nf of each named device in the drawn files and changes nothing else, and the layout reads the same sizes through the table. A device of several units is drawn as one vector instance (`minp[3:0]`), which xschem netlists as four devices. `make netlists` also compares the comparator netlist with the table, device by device, matching the drawing's unnamed internal nets to the table's through the devices that they join. The cdac is a regular array, so its schematic and symbol are generated from `codara/blocks/cdac.py` and say so in their first lines. The ten DAC switch cells share one topology, which is drawn once in `xschem/dac_switch.sch` with the sizes of group msb16, and `make schematics` writes each group's copy with its own sizes and name.
 
 ## Comparator
 
@@ -152,6 +152,57 @@ The figures come from `signoff run signoff/adc_core.toml` in the 8-core CI run o
 | capm_size_mismatches | 0 (held by a test) | - | 0 |
 | bridge_node_devices | 0 (held by a test) | - | 0 |
 
+## Switches
+
+Each capacitor group of a side (one bit of one array) has a switch cell that drives its bottom plate. While `sample` is high a transmission gate (nfet_01v8_lvt with pfet_01v8) joins the plate to its input. While `sample` is low the plate goes to vref through a PMOS (pfet_01v8) when the cell's bit is 1 and to ground through an NMOS (nfet_01v8) when it is 0. The P cell of bit i gets d[i] and the N cell its complement, so both sides use the same cells. The LSB dummy's cell has the input gate and the ground path only, and a `top_switch` holds each MSB top plate at vcm while `sample_top` is high.
+
+| cell | ports |
+|---|---|
+| dac_switch_msb16 to dac_switch_msb1, dac_switch_lsb16 to dac_switch_lsb1 | in, bit, sample, plate, vref, vdd, vss |
+| dac_switch_dummy | in, sample, plate, vdd, vss |
+| top_switch | top, vcm, sample_top, vdd, vss |
+
+The decode is static CMOS with feedback, so break-before-make holds at every edge and corner without relying on matched delays. Each path closes only when the gates of the paths that it must not overlap are already off.
+
+| gate | drives | closes when |
+|---|---|---|
+| NAND3 `sample_p`, inverter `sample_n` | input gate (PMOS, NMOS) | `sample` is high, the ground gate is off and `reference_off` confirms the vref gate off |
+| NOR2 `convert_on`, inverter `convert_b` | enable of both reference paths | `sample` is low and the input gate's NMOS is off |
+| NOR3 `ground_on` | ground NMOS | converting, the bit is 0 and `reference_late` confirms the vref gate off |
+| NAND3 `reference_b` | vref PMOS | converting, the bit is 1 and the ground gate is off |
+
+The vref gate is sensed by an inverter that switches near vdd (`reference_on`), followed by two more inverters (`reference_off`, `reference_late`), and the ground gate by an inverter that switches near vss (`ground_b`). A first version fed `reference_b` straight back into the NAND3 of the input gate, which switched while the wide vref PMOS still conducted. On the extracted cells the input gate then closed up to 0.33 ns before the vref path had opened when `sample` rose with the bit at 1 (sf_cold, msb16), and every DAC cell but the smallest missed break-before-make at that edge. The gates that drive the switches are sized with a fanout of 6 from the switch widths. All other logic uses one set of small devices at L = 0.15 um.
+
+### Sizing
+
+`codara/sizing/switches.py` measures the on-resistance of 1 um of each device with 50 mV across its channel at the three corners and eight crossings, the input gate's two devices at eleven input levels from 0 to vdd and the top-plate gate at vcm. It also measures the off-state leakage of 1 um of each input gate device with vdd across it. It then sizes every path from the rules below and writes the result into `design/sizing.json` (keys `switches` and `switch_figures`), which `make sizing` checks. The figures here come from the sizing run of commit 7a73b72.
+
+| rule | result |
+|---|---|
+| A trial must settle at the preamp output, referred to the input, to 0.1 LSB at the rising edge of `latch`. The DAC pole is taken in cascade with the preamp pole loaded by the latch (0.61 ns to 1.02 ns over the corners). The MSB trial moves a top plate by up to 512 LSB and gets 16 ns less the buffers and the decode. A later trial moves it by up to 256 LSB and gets 16 ns less the register delay (1.5 ns), the buffers (0.5 ns allowed until they are drawn) and the decode (at most 0.97 ns after a bit and 0.55 ns after `sample`, measured on the msb16 cell). | MSB-array time constant 1.47 ns, set by the later trials at ss_hot |
+| Each path's resistance scales inversely with its group's capacitance, with the unit at the high capacitance corner (87.0 fF). Groups that would need less than 0.42 um get 0.42 um and settle faster. | the least widths of the ground and vref paths |
+| An LSB-array group reaches the top plate through the bridge, divided by 32, so the whole LSB array moves a top plate by at most 32 LSB. The same budget then allows a time constant 1.39 times longer. | LSB-array time constant 2.04 ns |
+| The input gate leaks into its plate while it is off. With vdd across it, a pfet_01v8 leaks 71 nA/um at fs_hot and 107 nA/um at ff and 125 C with 1.62 V, against 5.4 nA/um at ss_hot. The leakage times the reference path's resistance must stay under 0.1 LSB at every corner and crossing, and under 3.2 LSB behind the bridge. | sets the MSB array's ground and vref paths, about 9 times wider than settling needs |
+| The input gate's time constant stays under 0.9 ns over the input range (a tenth under the plan's 1 ns), with 40 fF of wiring and junctions on the plate besides the group, and the gate settles half the full scale to 0.1 LSB within the 104 ns of track. The ratio of PMOS to NMOS width is chosen for the least total width. | 0.89 ns at the worst level, every group alike |
+| The top-plate gate settles a top plate of 33 units from a step of 0.45 vref to 0.1 LSB within track, at vcm. | 12.3 ns allowed |
+
+| group | units | input gate NMOS / PMOS (um) | ground NMOS (um) | vref PMOS (um) |
+|---|---|---|---|---|
+| msb16 | 16 | 9.85 / 32.64 | 11.94 | 40.32 |
+| msb8 | 8 | 5.07 / 16.74 | 6.12 | 20.68 |
+| msb4 | 4 | 2.68 / 8.85 | 3.24 | 10.92 |
+| msb2 | 2 | 1.48 / 4.86 | 1.78 | 6 |
+| msb1 | 1 | 0.88 / 2.9 | 1.06 | 3.58 |
+| lsb16 | 16 | 9.85 / 32.64 | 0.98 | 3.36 |
+| lsb8 | 8 | 5.07 / 16.74 | 0.49 | 1.68 |
+| lsb4 | 4 | 2.68 / 8.85 | 0.42 | 0.84 |
+| lsb2 | 2 | 1.48 / 4.86 | 0.42 | 0.42 |
+| lsb1 | 1 | 0.88 / 2.9 | 0.42 | 0.42 |
+| dummy | 1 | 0.88 / 2.9 | 0.42 | |
+| top_switch | 33 | 7.76 / 0.42 | | |
+
+Every length is 0.15 um, and a device wider than 2 um is drawn in fingers of at most 2 um. The LSB array's switches are smaller than the MSB array's, by 1.39 for settling and by 12 in the reference paths once the leakage rule is counted, because a plate behind the bridge reaches the top plate divided by 32. The input gate is wide because both of its devices are weak near 0.6 vdd at 1.62 V, where the lvt NMOS has little overdrive left and the PMOS is near its threshold. At ss and -40 C with 1.62 V (the ss_cold crossing) the gate is weaker still, and a 1 ns gate there would need about 12 times the width. That crossing is held to track settling only (12.1 ns against 12.2 ns allowed) and is listed in `signoff/pending`.
+
 ## Linearity
 
 The `linearity` bench of `signoff/adc_core.toml` runs `python3 -m codara.analysis.linearity` once for every corner and Monte Carlo sample, on the cdac until the whole core exists. Each run takes about 10 s of one core.
@@ -223,6 +274,12 @@ The tests check the project's own figures against a second source.
 | DNL and INL | hand-built weights: bit 9 one LSB short gives -1 LSB at code 511, one LSB long gives +0.998, a 1 % bridge error gives -0.31 LSB at every boundary, and the code centres of 31, 32, 991 and 992 lie half an LSB from both transitions |
 | ngspice loop | the numpy model gives identical codes with the noise off, and 1 LSB of noise spreads the codes as the model predicts, within a factor of 0.75 to 1.33 |
 | SNDR, SFDR and ENOB | ideal quantised sines against their own quantisation error within 0.05 dB, added spurs against hand figures, 59.5 dB giving 9.59 bits, and the paper's 1.17 mW at 2 MS/s and 9.59 bits giving 0.76 pJ |
+| settling of two poles in the switch sizing | the closed-form sum of exponentials, and a step-by-step integration of both poles within 1 % |
+| a group's time constant from its measured on-resistance | a transient of the schematic msb16 cell discharging an ideal capacitor through its ground path, within 20 % (0.088 ns against 0.086 ns on commit 7a73b72), and the switch bench's ground and vref tails on the schematic within 20 % (0.099 ns against 0.086 ns and 0.127 ns against 0.111 ns) |
+| hold widths | a hand calculation of leakage times resistance against 0.1 LSB, with the corners in both orders |
+| crowbar limit | a hundredth of 200 uA at 2 MS/s over 44 falling bits, 22.7 fC |
+
+After each `signoff run`, `make signoff` runs `python3 -m codara.checks.pending` on the configuration's `build/signoff/NAME/report.json`, its locked limits file and `signoff/pending`. Every stretch row that signoff reports missed or not measured must be listed as `stretch:CONFIG:ROW`, and a missed row's reason must quote the reported figure to two decimals (for example 65.58). A row is removed as soon as signoff reports it met. The check prints one line per stretch row and fails, and with it `make signoff` and CI, when the list and the report disagree, or when the report is missing, unreadable or holds a note that it cannot read. Bounds of the plan that the project's own benches hold, and that a crossing misses, are listed as `plan:BLOCK:FIGURE` with their best figure.
 
 ## CI
 

@@ -299,11 +299,11 @@ combined models.
        bottom plates wait at the MSB trial pattern. ``sample_top`` rises at
        0 ns and ``sample`` at 5 ns, and the step at a top plate stays under
        about 0.9 vref/2.
-     - The rule is in the timing that every bench of the switches uses
-       (``codara/characterise/switches.py`` and ``tests/test_settling.py``
-       start track with ``sample_top`` 5 ns ahead of ``sample``, and the
-       top_switch bench holds a top plate of 33 units through a step of
-       0.45 vref). The conversion bench will print the lowest and highest
+     - The rule is in the timing of the switch benches
+       (``codara/analysis/settling.py`` raises ``sample_top`` at 0 ns and
+       ``sample`` at 5 ns, and the top_switch bench in
+       ``codara/characterise/switches.py`` settles a top plate of 33 units
+       after a step of 0.45 vref at 5 ns). The conversion bench will print the lowest and highest
        top-plate voltage over the whole transient at every corner and hold
        them within -0.3 V and vdd + 0.3 V. It is not built yet
        (``unbuilt:cases:msb_trial_preload``).

@@ -203,6 +203,51 @@ The vref gate is sensed by an inverter that switches near vdd (`reference_on`), 
 
 Every length is 0.15 um, and a device wider than 2 um is drawn in fingers of at most 2 um. The LSB array's switches are smaller than the MSB array's, by 1.39 for settling and by 12 in the reference paths once the leakage rule is counted, because a plate behind the bridge reaches the top plate divided by 32. The input gate is wide because both of its devices are weak near 0.6 vdd at 1.62 V, where the lvt NMOS has little overdrive left and the PMOS is near its threshold. At ss and -40 C with 1.62 V (the ss_cold crossing) the gate is weaker still, and a 1 ns gate there would need about 12 times the width. That crossing is held to track settling only (12.1 ns against 12.2 ns allowed) and is listed in `signoff/pending`.
 
+### Layout
+
+Each switch cell is placed like the comparator. The transmission gate stands at the left, and each logic gate follows with its NMOS below a metal2 routing channel and its PMOS above it in one nwell with an n-tap strip on vdd. Nets whose risers never meet share a channel track. A p-tap ring on vss surrounds the cell, and the ports are on metal2 at its left edge. All twelve cells pass DRC in KLayout and Magic, LVS against the drawn schematics with pins and device sizes, and extraction in `signoff run signoff/adc_core.toml`.
+
+| cell | size (um) |
+|---|---|
+| dac_switch_msb16, msb8, msb4, msb2, msb1 | 147.07, 111.76, 98.35, 90.90, 89.56 by 20.04 |
+| dac_switch_lsb16, lsb8, lsb4, lsb2, lsb1 | 113.10, 99.17, 93.21, 90.23, 89.56 by 20.04 |
+| dac_switch_dummy | 38.96 by 16.23 |
+| top_switch | 17.68 by 15.47 |
+
+Every device sits in a slot of at least 4.6 um, as in the comparator, so the cells are wide for their device area. Stacked in one column the eleven cells of a side would stand about 216 um tall, against the cdac's 178.4 um.
+
+### Measured behaviour
+
+`make characterise` extracts the switch cells and runs `python3 -m codara.characterise.switches`, which drives each cell through two conversions at 2 MS/s with its group's capacitance on the plate, at tt, ss_hot, ff_cold and the sf_hot, fs_hot, sf_cold and fs_cold crossings. It writes `doc/switch_characterisation.md`, which defines every figure and gives each cell at each corner. A path counts as off while its gate is within 0.35 V of its source rail, where every switch device passes at most 2.3 % of its full-drive conductance. `tests/test_switch_bench.py` runs the same bench on the schematic cells msb16, lsb1, dummy and top_switch at tt in CI.
+
+The worst figures of the 84 extracted runs of commit 739af91 are below, and every figure meets its bound.
+
+| figure | bound | worst | where |
+|---|---|---|---|
+| break-before-make gap, DAC cells (any edge) | above 0 | 0.206 ns | msb4, sample falls with the bit at 1, ff_cold |
+| break-before-make gap, dummy | above 0 | 0.046 ns | sample falls, fs_cold |
+| time with two paths conducting | 0 | 0 | every run |
+| vref charge in the 2 ns after a falling bit | 22.7 fC | 1.83 fC | lsb1, ff_cold |
+| track error after a full-scale step | 0.1 LSB | 0.075 LSB | msb1, fs_hot |
+| settled track error over the input range | 0.1 LSB | 0.082 LSB | msb1, fs_hot |
+| input gate time constant over the input range | 1.0 ns | 0.909 ns | msb16, ss_hot |
+| top-plate gate time constant at vcm | 12.33 ns | 3.70 ns | ss_hot |
+
+The vref charge bound gives the 22 DAC cells, each bit falling at most twice in a conversion, a hundredth of the core current row at 2 MS/s. What is left in it is coupling from the falling plate into the vref wiring, because no path overlaps. The off vref PMOS leaks into a grounded plate, 1.9 uA in msb16 at fs_hot and about 0.01 uA at tt, and the bench prints that leakage apart. The track errors at fs_hot come from the same hot PMOS leakage, through the input gate, and stay inside the bound because the hold rule of the sizing widened the reference paths.
+
+The vref and ground path time constants are printed and not judged. The MSB array's paths settle with time constants of 0.05 ns to 0.17 ns, far inside their 1.47 ns budget, because the hold rule makes them wide. In the LSB array some tails are slower than the 2.04 ns budget (lsb8's ground path at fs_hot reads 3.07 ns), because the bench reads them from 50 mV to 5 mV and the input gate's leakage holds an LSB plate up to a few millivolts from its rail at hot corners, as the hold rule allows behind the bridge.
+
+### Settling at the latch edge
+
+`codara/analysis/settling.py` assembles the schematic core: the cdac with the sizing's C_p (97.76 fF) on each bridge node, the 22 DAC switch cells, two top-plate switches and the comparator, with bench sources for the input, the timing and the 20 bits. The input is set so that the word after the step (768 or 256) is at balance, the MSB trial word 512 is applied from the fall of `sample`, and the word steps 1.5 ns after the first falling edge of `latch`. The preamp's differential output at the next rising edge of `latch` is compared with the same run held at the final word from the fall of `sample`, and the difference is referred to the input through the preamp's gain. `tests/test_settling.py` holds it to 0.1 LSB at tt and ss_hot in CI.
+
+| corner | 512 to 768 (LSB) | 512 to 256 (LSB) |
+|---|---|---|
+| tt | +0.0003 | +0.0006 |
+| ss_hot | +0.0010 | -0.0002 |
+
+The figures come from `tests/test_settling.py` on commit 739af91, and each of the eight runs took about a minute of one core. A first version of the switches, whose MSB paths were sized for settling alone, missed at ss_hot with -0.64 LSB from 512 to 256, because bit 8's vref path lagged bit 9's ground path and the top plates undershot by about 55 LSB. The same study on the extracted core comes with the core's layout.
+
 ## Linearity
 
 The `linearity` bench of `signoff/adc_core.toml` runs `python3 -m codara.analysis.linearity` once for every corner and Monte Carlo sample, on the cdac until the whole core exists. Each run takes about 10 s of one core.
@@ -211,7 +256,7 @@ The `linearity` bench of `signoff/adc_core.toml` runs `python3 -m codara.analysi
 2. `codara/analysis/sar.py` converts by binary search from those weights, with both LSB dummies at ground after track and full scale taken from the input weight. DNL and INL come from the exact transition levels of the noiseless converter, with an endpoint fit.
 3. `codara/analysis/loop.py` converts a 64-point sine at -0.5 dBFS with 3 cycles in the record in one ngspice transient, at the converter's own timing. The SAR register (`codara/analysis/sar_register.v`) runs in Icarus through d_cosim, the DAC is a behavioural source built from the weights, and the comparator's input carries a gaussian `trrandom` source with the rms that step 1 measured. `trrandom` stands in for `trnoise`, because `trnoise` in ngspice 45 draws new values on every run whatever the seed. `codara/analysis/spectrum.py` takes SNDR, SFDR and ENOB from the FFT of the codes.
 
-Until the DAC switches exist the bottom plates are driven from ideal bench sources, so switch resistance and charge injection are not in these figures (listed in `signoff/pending`). A schematic netlist carries no wiring, so the bench adds the sizing's C_p on each bridge node when the netlist holds no capacitor cards of its own.
+The switch cells are signed off, but until the whole core is laid out the bottom plates are driven from ideal bench sources, so switch resistance, leakage and charge injection are not in these figures (listed in `signoff/pending`). A schematic netlist carries no wiring, so the bench adds the sizing's C_p on each bridge node when the netlist holds no capacitor cards of its own.
 
 The figures below come from the 8-core CI run of commit a696899, on the extracted cdac. The rows dnl, inl and sndr hold every one of 30 samples at tt, and dnl_corners, inl_corners and sndr_corners hold each corner without mismatch. All six are met.
 

@@ -103,3 +103,20 @@ def figures(text):
     for name, number in re.findall(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[name] = float(number)
     return values
+
+
+def pwl(points):
+    """A pwl source of (ns, V) points."""
+    return "pwl(" + " ".join(f"{at:.4f}n {value:.6g}" for at, value in points) + ")"
+
+
+def toggles(edges_ns, high, edge_ns=0.1):
+    """A pwl waveform from 0 V that toggles between 0 V and high at each time of edges_ns."""
+    level = 0.0
+    points = [(0.0, level)]
+    for at in edges_ns:
+        if at > points[-1][0]:
+            points.append((at, level))
+        level = 0.0 if level else high
+        points.append((at + edge_ns, level))
+    return pwl(points)

@@ -15,7 +15,7 @@ from codara.analysis.weights import COMPARATOR_PORTS, expose_bridges, has_wiring
 from codara.blocks.cdac import PORTS, SIDES
 from codara.blocks.circuit import load_sizing
 from codara.blocks.switches import BIT_GROUPS, DAC_PORTS, DUMMY_PORTS, TOP_PORTS, cell_name
-from codara.spice import CORNERS, CROSSINGS, figures, header, run
+from codara.spice import CORNERS, CROSSINGS, figures, header, pwl, run, toggles
 
 SCHEMATIC = ROOT / "build" / "netlists"
 RUNS = ROOT / "build" / "settling"
@@ -194,21 +194,6 @@ def core(netlists, sizing):
 
 
 # bench
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{at:.4f}n {value:.6g}" for at, value in points) + ")"
-
-
-def toggles(edges_ns, high):
-    level = 0.0
-    points = [(0.0, level)]
-    for at in edges_ns:
-        if at > points[-1][0]:
-            points.append((at, level))
-        level = 0.0 if level else high
-        points.append((at + EDGE_NS, level))
-    return pwl(points)
-
 
 def bit_source(case, bit, vdd, complement):
     """One bit of the word, or its complement, with the word's change 1.5 ns after latch falls."""

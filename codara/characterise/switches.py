@@ -17,7 +17,7 @@ from codara.blocks.switches import GROUPS, cell_name
 from codara.sizing.switches import (SETTLE_LSB, TOP_PLATE_UNITS, TOP_STEP_FRACTION, TOP_TRACK_NS,
                                     TRACK_TAU_NS)
 from codara.characterise.crossings import spec_limit
-from codara.spice import CORNERS, CROSSINGS, figures, header, run
+from codara.spice import CORNERS, CROSSINGS, figures, header, pwl, run, toggles
 
 EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATIC = ROOT / "build" / "netlists"
@@ -162,22 +162,6 @@ def paths(cell):
 
 # deck
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{at:.4f}n {value:.6g}" for at, value in points) + ")"
-
-
-def pulse_train(edges_ns, high):
-    """Waveform from 0 V that toggles between 0 V and high at each time of edges_ns."""
-    level = 0.0
-    points = [(0.0, level)]
-    for at in edges_ns:
-        if at > points[-1][0]:
-            points.append((at, level))
-        level = 0.0 if level else high
-        points.append((at + EDGE_NS, level))
-    return pwl(points)
-
-
 def tau_levels(vdd, count=TAU_LEVELS, step=TAU_STEP_V):
     """(low, high) of the small step at each level from 0 to vdd."""
     levels = []
@@ -301,7 +285,7 @@ def dac_deck(cell, corner, netlist, sizing=None):
         header(corner),
         text,
         f"vdd vdd 0 {vdd}",
-        f"vsample sample 0 {pulse_train(sample_edges, vdd)}",
+        f"vsample sample 0 {toggles(sample_edges, vdd)}",
         f"vin in 0 {pwl(inputs)}",
         f"cplate plate 0 {capacitance:.4f}f",
     ]
@@ -309,7 +293,7 @@ def dac_deck(cell, corner, netlist, sizing=None):
         deck.lines.append(f"xcell in sample plate vdd 0 {cell}")
     else:
         deck.lines += [f"vref vref 0 {vref}",
-                       f"vbit bit 0 {pulse_train([BIT_RISE_NS, BIT_FALL_NS, BIT_HIGH_NS, BIT_LOW_NS], vdd)}",
+                       f"vbit bit 0 {toggles([BIT_RISE_NS, BIT_FALL_NS, BIT_HIGH_NS, BIT_LOW_NS], vdd)}",
                        f"xcell in bit sample plate vref vdd 0 {cell}"]
 
     # time every gate that opens or closes at an edge, from the edge
@@ -378,7 +362,7 @@ def top_deck(corner, netlist, sizing=None):
         Path(netlist).read_text(),
         f"vdd vdd 0 {vdd}",
         f"vhold hold 0 {pwl(hold)}",
-        f"vsample_top sample_top 0 {pulse_train(sample_top, vdd)}",
+        f"vsample_top sample_top 0 {toggles(sample_top, vdd)}",
         f"vkick kick 0 {pwl(kicks)}",
         f"xcell top hold sample_top vdd 0 {TOP}",
         f"ctop top kick {capacitance:.4f}f",

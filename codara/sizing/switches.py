@@ -33,11 +33,11 @@ TRACK_TAU_NS = 1.0
 # sized a tenth under the bound, because the extracted cell adds junction and wiring capacitance
 TRACK_TAU_TARGET_NS = 0.9
 # At ss and -40 C with 1.62 V both gate devices are near threshold around 0.6 vdd, and a gate
-# of 1 ns there would need about 20 times the width, so that crossing is held to track settling only.
+# of 1 ns there would need about 12 times the width, so that crossing is held to track settling only.
 TRACK_TAU_EXCEPTIONS = ("ss_cold",)
 DRIVER_FANOUT = 6
-# wiring and junctions on a cell's plate: the extracted cells of commit d1e03d0 tracked 20 to
-# 47 fF slower than their group's capacitance alone, whatever the group
+# Allow for wiring and junctions on a cell's plate. The input gates of the extracted cells of
+# commit d1e03d0 settled as if each plate carried 20 fF to 47 fF beside its group, whatever the group.
 PLATE_PARASITIC_FF = 40.0
 # A grounded plate rises by the input gate's off-state leakage times the ground path's
 # resistance, and a plate at vref falls likewise. The error follows the input and the code.

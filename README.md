@@ -328,15 +328,15 @@ After each `signoff run`, `make signoff` runs `python3 -m codara.checks.pending`
 
 ## CI
 
-`.ci/run` installs what it uses (iverilog among them), builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured on commit 9c3000c in fresh clones with an empty HOME, once on all 8 cores of this machine and once held to 2 of them with `taskset`.
+`.ci/run` installs what it uses (iverilog among them), builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured in fresh clones with an empty HOME, on all 8 cores of this machine (commit 0a732a2) and held to 2 of them with `taskset` (commit 6a003b3, which differs from it in comments and in where two source writers live).
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install | 4 | 4 |
-| build (sizing, devices, layout, netlists) | 11 | 19 |
-| test | 93 | 120 |
+| install | 7 | 7 |
+| build (sizing, devices, layout, netlists) | 52 | 77 |
+| test | 613 | 595 |
 | pending | 0 | 0 |
-| signoff adc_core: DRC, LVS and extraction of the comparator and the cdac, five benches and six faults | 238 | 349 |
-| total | 346 | 492 |
+| signoff adc_core: DRC, LVS and extraction of the comparator, the cdac and the twelve switch cells, five benches and six faults | 446 | 609 |
+| total | 1118 | 1288 |
 
-The linearity bench runs 34 times in the signoff step (the three corners, the nominal tt run and 30 samples), at about 10 s of one core each, and the two DNL faults each rebuild the cdac and run it at the three corners. On 2 cores the spec group took 146 s and the six faults 178 s. The test step holds the schematic acceptance at the three corners (about 14 s) and the ngspice loop tests (about 30 s). The limit is 60 minutes on 2 cores.
+The test step now holds the switch bench on four schematic cells at tt (about a minute), the settling study at tt and ss_hot (four runs of about a minute at each corner, on 2 workers), the schematic linearity acceptance at the three corners and the ngspice loop tests. The linearity bench runs 34 times in the signoff step (the three corners, the nominal tt run and 30 samples), at about 10 s of one core each, and the two DNL faults each rebuild the cdac and run it at the three corners. The build step now runs the switch sizing, which measures the on-resistances at eleven corners and the decode delay twice. The limit is 60 minutes on 2 cores.

@@ -171,7 +171,7 @@ The decode is static CMOS with feedback, so break-before-make holds at every edg
 | NOR3 `ground_on` | ground NMOS | converting, the bit is 0 and `reference_late` confirms the vref gate off |
 | NAND3 `reference_b` | vref PMOS | converting, the bit is 1 and the ground gate is off |
 
-The vref gate is sensed by an inverter that switches near vdd (`reference_on`), followed by two more inverters (`reference_off`, `reference_late`), and the ground gate by an inverter that switches near vss (`ground_b`). A first version fed `reference_b` straight back into the NAND3 of the input gate, which switched while the wide vref PMOS still conducted. On the extracted cells the input gate then closed up to 0.33 ns before the vref path had opened when `sample` rose with the bit at 1 (sf_cold, msb16), and every DAC cell but the smallest missed break-before-make at that edge. The gates that drive the switches are sized with a fanout of 6 from the switch widths. All other logic uses one set of small devices at L = 0.15 um.
+The vref gate is sensed by an inverter that switches near vdd (`reference_on`), followed by two more inverters (`reference_off`, `reference_late`), and the ground gate by an inverter that switches near vss (`ground_b`). A first version fed `reference_b` straight back into the NAND3 of the input gate, which switched at mid-rail while the vref PMOS still conducted. On the extracted cells the input gate then closed up to 0.33 ns before the vref path had opened when `sample` rose with the bit at 1 (sf_cold, msb16), and every DAC cell missed break-before-make at that edge at one corner or more. The gates that drive the switches are sized with a fanout of 6 from the switch widths. All other logic uses one set of small devices at L = 0.15 um.
 
 ### Sizing
 
@@ -233,7 +233,7 @@ The worst figures of the 84 extracted runs of commit 739af91 are below, and ever
 | input gate time constant over the input range | 1.0 ns | 0.909 ns | msb16, ss_hot |
 | top-plate gate time constant at vcm | 12.33 ns | 3.70 ns | ss_hot |
 
-The vref charge bound gives the 22 DAC cells, each bit falling at most twice in a conversion, a hundredth of the core current row at 2 MS/s. What is left in it is coupling from the falling plate into the vref wiring, because no path overlaps. The off vref PMOS leaks into a grounded plate, 1.9 uA in msb16 at fs_hot and about 0.01 uA at tt, and the bench prints that leakage apart. The track errors at fs_hot come from the same hot PMOS leakage, through the input gate, and stay inside the bound because the hold rule of the sizing widened the reference paths.
+The vref charge bound is a hundredth of the core current row at 2 MS/s, shared over 44 falling bits in a conversion (22 cells, two falls each, which overcounts because the dummies have no vref path). What is left in it is coupling from the falling plate into the vref wiring, because no path overlaps. The off vref PMOS leaks into a grounded plate, 1.9 uA in msb16 at fs_hot and about 0.01 uA at tt, and the bench prints that leakage apart. The same leakage flows into the plate while the input gate holds it during track, which gives the track errors at fs_hot (msb1 settles 0.082 LSB above an input of 0.64 V).
 
 The vref and ground path time constants are printed and not judged. The MSB array's paths settle with time constants of 0.05 ns to 0.17 ns, far inside their 1.47 ns budget, because the hold rule makes them wide. In the LSB array some tails are slower than the 2.04 ns budget (lsb8's ground path at fs_hot reads 3.07 ns), because the bench reads them from 50 mV to 5 mV and the input gate's leakage holds an LSB plate up to a few millivolts from its rail at hot corners, as the hold rule allows behind the bridge.
 

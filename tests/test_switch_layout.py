@@ -10,6 +10,7 @@ from codara.blocks.switches import switch_cells, tg_switch
 from codara.cells.switches import build, build_devices
 from codara.layout.devices import cell_name, generate, load_devices
 from codara.layout.geometry import layer, region
+from ring_checks import assert_ring_closed
 from codara.layout.router import Channel, Pin
 from codara.primitives import tg_switch as gate_primitive
 from codara.spice import pdk_root
@@ -53,18 +54,7 @@ def test_port_labels(layouts, name):
 def test_guard_ring_closed(layouts, name):
     layout, top, _, ring, _ = layouts[name]
     print(f"{name}: checking ring {ring.outer}")
-    taps = db.Region(top.shapes(layer(layout, "tap"))).merged()
-    outer = ring.outer.to_itype(layout.dbu)
-    pieces = [polygon for polygon in taps.each() if polygon.bbox() == outer]
-    assert len(pieces) == 1, "no tap polygon spans the whole ring"
-    assert pieces[0].holes() == 1, "the ring is not closed"
-    inner = ring.inner.to_itype(layout.dbu)
-    assert all(instance.bbox().inside(inner) for instance in top.each_inst()), "a device is outside the ring"
-
-    metal = db.Region(top.shapes(layer(layout, "met1"))).merged()
-    closed = [polygon for polygon in metal.each() if polygon.holes() == 1 and inner.inside(polygon.bbox())]
-    assert closed and all(polygon.bbox().inside(outer) for polygon in closed), "the ring's metal1 is not closed"
-    assert ring.contacts > 0
+    assert_ring_closed(layout, top, ring)
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -11,7 +11,7 @@ from codara.checks import geometry
 from codara.layout.devices import cell_name, generate, read_device
 from codara.layout.geometry import label, layer
 from codara.primitives import cap_array
-from codara.primitives.cap_array import KEEP_OUT, Channel, Segment, UnitCell, UnitGrid
+from codara.primitives.cap_array import KEEP_OUT, Channel, Segment, Spine, UnitCell, UnitGrid
 
 UNIT = Element("unit", KIT + "cap_mim_m3_1", ("top", "bottom"), 6.0, 6.0)
 
@@ -100,7 +100,34 @@ def test_track_crossing_refused():
     channel.cross(20.0)
     with pytest.raises(RuntimeError):
         channel.add(Segment("top", 10.0, 30.0))
+    with pytest.raises(RuntimeError):
+        channel.add(Segment("top", 10.0, 20.0 - cap_array.LINK_CLEARANCE + 0.01))
+    channel.add(Segment("top", 10.0, 20.0 - cap_array.LINK_CLEARANCE))
+    print(f"a track may end {cap_array.LINK_CLEARANCE} um from a link")
+
+
+def test_link_dives_under_a_listed_track():
+    channel = Channel("test", 0.0, 4.5, 0.0, 50.0)
+    channel.cross(20.0)
     channel.add(Segment("top", 10.0, 30.0, [20.0]))
+    assert channel.crossings[0].dive
+    low_top, high_bottom = channel.landings()
+    lower, upper = channel.ground_lines
+    print(f"dive landings end at {low_top} and start at {high_bottom}, ground lines at {lower} and {upper}")
+    assert low_top + cap_array.METAL4_SPACE <= lower - cap_array.GROUND_LINE / 2
+    assert high_bottom - cap_array.METAL4_SPACE >= upper + cap_array.GROUND_LINE / 2
+    assert channel.crowded() == []
+
+    # a channel too short for the islands cuts its ground lines where the link dives
+    short = Channel("short", 0.0, 3.2, 0.0, 50.0)
+    print(f"short channel: ground lines {short.ground_lines} cut at a dive")
+    assert short.crowded() == list(short.ground_lines)
+
+
+def test_link_must_span_the_channel():
+    channel = Channel("test", 0.0, 4.5, 0.0, 50.0)
+    with pytest.raises(RuntimeError):
+        channel.cross(20.0, low=0.5)
 
 
 def test_exit_without_track_refused():
@@ -118,3 +145,24 @@ def test_metal2_levels_shared_only_with_room():
     assert levels["a"] == levels["b"] != levels["c"]
     with pytest.raises(RuntimeError):
         cap_array.pack_wires([("a", 0.0, 10.0), ("b", 5.0, 15.0), ("c", 6.0, 7.0)], [1.0, 2.0])
+
+
+def test_spine_lines_and_reach():
+    spine = Spine("test", 0.0, -1, 2, -10.0)
+    xs = [spine.line_x(index) for index in range(5)]
+    print(f"spine lines at {xs}, plane out to {spine.outer}")
+    assert xs[0] == -(cap_array.SPINE_INSET + cap_array.GROUND_LINE / 2)
+    assert all(abs(a - b - cap_array.LINE_PITCH) < 1e-9 for a, b in zip(xs, xs[1:]))
+    spine.occupy(1, "top_p", -5.0)
+    spine.occupy(0, "top_n", 20.0)
+
+    # a ground line runs out past an empty lane and stops at an occupied one
+    assert spine.reach(0.0) == xs[2] - cap_array.GROUND_LINE / 2
+    assert spine.reach(30.0) == xs[0] - cap_array.GROUND_LINE / 2
+    assert spine.reach(-8.0) == xs[4] - cap_array.GROUND_LINE / 2
+
+    # a track into the outer lane cuts both inner ground lines, and may not cross the inner lane
+    spine.join(1, 0.0)
+    assert sorted(spine.cuts) == [(0, 0.0), (2, 0.0)]
+    with pytest.raises(RuntimeError):
+        spine.join(1, 25.0)

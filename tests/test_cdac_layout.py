@@ -9,6 +9,7 @@ from codara.blocks.cdac import PORTS, cdac
 from codara.blocks.circuit import load_sizing
 from codara.cells import cdac as cell
 from codara.layout.geometry import layer, region
+from codara.primitives import cap_array
 
 
 def twin(net):
@@ -104,3 +105,40 @@ def test_no_diffusion_near_the_bridge_halves(built):
     diffusion = region(top, "diff") + region(top, "tap")
     for each in halves:
         assert not diffusion.interacting(db.Region(each.zone.to_itype(layout.dbu))), f"diffusion near {each.site}"
+
+
+def test_top_plates_leave_at_the_top_edge_in_one_bundle(built):
+    layout, top, *_, manifest, _ = built
+    exits = manifest["exits"]
+    box = top.dbbox()
+    print(f"exits {exits}, cell top at {box.top}")
+    assert set(exits) == {"top_p", "top_n"}
+    assert exits["top_p"][1] == exits["top_n"][1] == box.top
+    assert abs(exits["top_n"][0] - exits["top_p"][0] - 2 * cap_array.LINE_PITCH) < 1e-6
+
+    # ground, top_p, ground, top_n, ground across the top edge, each line over metal3
+    band = db.Region(db.DBox(box.left, box.top - 0.2, box.right, box.top).to_itype(layout.dbu))
+    metal4 = region(top, "met4") & band
+    metal3 = region(top, "met3")
+    y = box.top - 0.1
+    for offset, width in ((-1, cap_array.GROUND_LINE), (0, cap_array.STRIP), (1, cap_array.GROUND_LINE),
+                          (2, cap_array.STRIP), (3, cap_array.GROUND_LINE)):
+        x = exits["top_p"][0] + offset * cap_array.LINE_PITCH
+        probe = db.Region(db.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01).to_itype(layout.dbu))
+        line = metal4.interacting(probe)
+        assert line.count() == 1, f"no metal4 line at x = {x} on the top edge"
+        assert abs(line.bbox().width() * layout.dbu - width) < 1e-6, f"line at x = {x} is not {width} um wide"
+        assert not (probe & metal3).is_empty(), f"no metal3 under the line at x = {x}"
+
+    # the port labels sit on the exits
+    labels = {shape.text.string: shape.text for shape in top.shapes(layer(layout, "met4.label")).each()
+              if shape.is_text()}
+    for net, (x, y) in exits.items():
+        text = labels[net]
+        assert abs(text.x * layout.dbu - x) < 1e-6 and y - 0.5 < text.y * layout.dbu <= y
+
+
+def test_no_metal5_hop(built):
+    layout, top, *_ = built
+    for name in ("via4", "met5"):
+        assert region(top, name).is_empty(), f"{name} drawn in the cdac"

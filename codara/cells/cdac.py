@@ -11,7 +11,7 @@ from codara.blocks.circuit import Element, load_sizing
 from codara.layout.devices import DEVICES, cell_name, generate, read_device
 from codara.layout.geometry import label, rect, snap, stack
 from codara.primitives import cap_array
-from codara.primitives.cap_array import KEEP_OUT, Channel, Segment, UnitCell, UnitGrid
+from codara.primitives.cap_array import KEEP_OUT, Channel, Segment, Spine, UnitCell, UnitGrid
 from codara.primitives.guard_ring import guard_ring
 from codara.spice import pdk_root
 
@@ -22,8 +22,8 @@ GENERATOR = "python3 -m codara.cells layout (codara/cells/cdac.py)"
 COLUMNS = 6
 ROWS = 5
 PITCH_X = 9.0
-SPINE_WIDTH = 3.0
-EDGE_PLANE = 2.5
+EDGE_PLANE = 3.5
+EXIT_MARGIN = 0.5
 BUS_PITCH = 0.8
 BUS_WIDTH = 0.4
 RING_MARGIN = 1.0
@@ -132,29 +132,34 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
     # outline of the array, the spines beside it and the buses outside them
     left = grid.origin((-ring, 0)).x + unit.plate.left - KEEP_OUT
     right = grid.origin((ring, 0)).x + unit.plate.right + KEEP_OUT
-    spine_left = (snap(left - SPINE_WIDTH), left)
-    spine_right = (right, snap(right + SPINE_WIDTH))
     bottom_edge = grid.origin((0, -ROWS - 1)).y + unit.plate.bottom - KEEP_OUT
     top_edge = grid.origin((0, ROWS + 1)).y + unit.plate.top + KEEP_OUT
     low, high = snap(bottom_edge - EDGE_PLANE), snap(top_edge + EDGE_PLANE)
+    ground_bottom = snap(low + cap_array.SPINE_INSET)
+    spines = {"left": Spine("left spine", left, -1, 2, ground_bottom),
+              "right": Spine("right spine", right, 1, 1, ground_bottom)}
+    spine_left = (spines["left"].outer, left)
+    spine_right = (right, spines["right"].outer)
     for x0, x1 in (spine_left, spine_right):
         rect(top, "met3", x0, low, x1, high)
     rect(top, "met3", spine_left[0], low, spine_right[1], bottom_edge)
     rect(top, "met3", spine_left[0], top_edge, spine_right[1], high)
 
-    # one channel above every row but the top ring row, its plane clear of both rows' zones
+    # one channel above every row but the top ring row, its plane clear of both rows' zones, and
+    # one along each edge of the array
     channels = {}
     for row in range(-ROWS - 1, ROWS + 1):
         bottom = snap(grid.origin((0, row)).y + unit.plate.top + KEEP_OUT)
         top_y = snap(grid.origin((0, row + 1)).y + unit.plate.bottom - KEEP_OUT)
         channels[row] = Channel(f"channel {row}/{row + 1}", bottom, top_y, spine_left[0], spine_right[1])
-    for channel in channels.values():
-        channel.ground_span = (spine_left[1], spine_right[0])
+    edges = {"top_p": Channel("bottom edge", low, bottom_edge, spine_left[0], spine_right[1]),
+             "top_n": Channel("top edge", top_edge, high, spine_left[0], spine_right[1])}
 
     def channel_of(site, up):
         return channels[site[1] if up else site[1] - 1]
 
     # links between bridge-node units and through the bridge halves
+    links = []
     for lower, upper in LINKS:
         a, b = placed[lower], placed[upper]
         if a.top != b.top:
@@ -162,8 +167,9 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
         x = a.top_strip.center().x
         if abs(x - b.top_strip.center().x) > 1e-6:
             raise RuntimeError(f"link {lower} to {upper} is not straight")
-        cap_array.vertical(top, x, a.top_strip.top - 0.1, b.top_strip.bottom + 0.1)
-        channels[lower[1]].cross(x)
+        channel = channels[lower[1]]
+        channel.cross(x, a.zone.top, b.zone.bottom)
+        links.append((channel, x, a, b))
 
     # top-plate exits of the units
     for site, each in placed.items():
@@ -184,15 +190,17 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
         x = strip.center().x
         if up:
             cap_array.vertical(top, x, strip.top - 0.1, channel.track + cap_array.STRIP / 2)
+            channel.land(x, "below", net, each.zone.top)
         else:
             cap_array.vertical(top, x, channel.track - cap_array.STRIP / 2, strip.bottom + 0.1)
-        channel.land(x, "below" if up else "above", net)
+            channel.land(x, "above", net, each.zone.bottom)
 
     # one net on each channel's track: bridge nodes locally, MSB top plates out to the spines
-    spine_x = {"left": snap((spine_left[0] + spine_left[1]) / 2), "right": snap((spine_right[0] + spine_right[1]) / 2)}
-    spines = {}
+    lanes = {"top_p": {"left": spines["left"].lane_x(1), "right": spines["right"].lane_x(0)},
+             "top_n": {"left": spines["left"].lane_x(0), "right": spines["right"].lane_x(0)}}
+    joins = {}
     for row, channel in channels.items():
-        found = [(x, net) for x, _, net in channel.exits]
+        found = [(x, net) for x, _, net, _ in channel.exits]
         if not found:
             continue
         nets = {net for _, net in found}
@@ -203,14 +211,34 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
         if net.startswith("bridge"):
             channel.add(Segment(net, xs[0] - 0.25, xs[-1] + 0.25))
         else:
-            for segment in outward(channel, net, xs, spine_x):
+            for segment in outward(channel, net, xs, lanes[net]):
                 channel.add(segment)
-                for end in ("left", "right"):
-                    if abs((segment.x0 if end == "left" else segment.x1) - spine_x[end]) < 1e-6:
-                        spines.setdefault((net, end), []).append(channel.track)
+                for end, is_open in (("left", segment.open_left), ("right", segment.open_right)):
+                    if not is_open:
+                        joins.setdefault((net, end), []).append(channel.track)
         if net in ("bridge_p", "bridge_n") and row in (1, -2):
             segment = channel.segments[0]
             label(top, "met4", net, snap((segment.x0 + segment.x1) / 2), channel.track, 0.4, 0.4)
+
+    # edge tracks join the spines below and above the array
+    for net, channel in edges.items():
+        channel.add(Segment(net, lanes[net]["left"], lanes[net]["right"], open_left=False, open_right=False))
+        for end in ("left", "right"):
+            joins.setdefault((net, end), []).append(channel.track)
+
+    # The left spine carries top_p in its outer lane over the whole height and top_n in its inner
+    # lane over the upper half, both up to the top edge of the cell. The right spine has one lane,
+    # top_p below the array's middle and top_n above it.
+    lane_of = {("top_p", "left"): 1, ("top_n", "left"): 0, ("top_p", "right"): 0, ("top_n", "right"): 0}
+    for (net, end), ys in joins.items():
+        to_top = end == "left"
+        spines[end].occupy(lane_of[(net, end)], net, min(ys), None if to_top else max(ys))
+    for (net, end), ys in joins.items():
+        for y in ys:
+            spines[end].join(lane_of[(net, end)], y)
+    for channel in list(channels.values()) + list(edges.values()):
+        channel.ground_ends = {y: (spines["left"].reach(y), spines["right"].reach(y)) for y in channel.ground_lines}
+        channel.via_span = (left, right)
 
     # dummies: both plates to the ground line of their channel
     for site, each in placed.items():
@@ -256,10 +284,6 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
             rect(top, "met2", buses[net] - 0.185, level - 0.185, buses[net] + 0.185, level + 0.185)
             bus_span.setdefault(net, []).append(level)
 
-    # channels drawn once every exit and wire is known
-    for channel in channels.values():
-        channel.draw(top)
-
     # The bridge halves' smaller plates leave room beyond their keep-out zones, so the plane reaches
     # down to each zone's edge there and no exit crosses bare substrate.
     for site, each in placed.items():
@@ -270,15 +294,17 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
             rect(top, "met3", x0, each.plate.top + KEEP_OUT, x1, channels[site[1]].bottom)
             rect(top, "met3", x0, channels[site[1] - 1].top, x1, each.plate.bottom - KEEP_OUT)
 
-    # spines and the edge tracks that join them
-    edge_track = {"top_p": snap((low + bottom_edge) / 2), "top_n": snap((top_edge + high) / 2)}
-    for net, y in edge_track.items():
-        rect(top, "met4", spine_x["left"] - cap_array.STRIP / 2, y - cap_array.STRIP / 2,
-             spine_x["right"] + cap_array.STRIP / 2, y + cap_array.STRIP / 2)
-        label(top, "met4", net, 0.0, y, 0.4, 0.4)
-    for (net, end), ys in spines.items():
-        ys = ys + [edge_track[net]]
-        cap_array.vertical(top, spine_x[end], min(ys) - cap_array.STRIP / 2, max(ys) + cap_array.STRIP / 2)
+    # channels drawn once every exit and wire is known, then the links, split where they dive
+    for channel in list(channels.values()) + list(edges.values()):
+        channel.draw(top)
+    for channel, x, a, b in links:
+        crossing = next(each for each in channel.crossings if each.x == x)
+        if crossing.dive:
+            low_top, high_bottom = channel.landings()
+            cap_array.vertical(top, x, a.top_strip.top - 0.1, low_top)
+            cap_array.vertical(top, x, high_bottom, b.top_strip.bottom + 0.1)
+        else:
+            cap_array.vertical(top, x, a.top_strip.top - 0.1, b.top_strip.bottom + 0.1)
 
     # buses down to the ports at the bottom edge
     port_y = snap(low - 1.0)
@@ -299,34 +325,47 @@ def build(output=OUTPUT, sizing=None, folder=FOLDER):
         stack(top, snap(x), y, "met1", "met3")
         x += 2.0
 
+    # spines, the left one up past the ring to the top edge of the cell
+    spines["left"].top = snap(ring.outer.top + EXIT_MARGIN)
+    spines["right"].top = snap(edges["top_n"].ground_lines[1] + cap_array.GROUND_LINE / 2)
+    for spine in spines.values():
+        spine.draw(top, low)
+    exits = {}
+    for net in ("top_p", "top_n"):
+        x = lanes[net]["left"]
+        exits[net] = [x, spines["left"].top]
+        label(top, "met4", net, x, snap(spines["left"].top - 0.2), 0.4, 0.4)
+
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
-    write_manifest(output, placed, sizing, ring)
+    write_manifest(output, placed, sizing, ring, exits)
     box = top.dbbox()
+    print(f"cdac: top_p leaves at x = {exits['top_p'][0]}, top_n at x = {exits['top_n'][0]}, y = {exits['top_p'][1]}")
     print(f"cdac: wrote {output}: {box.width():.2f} x {box.height():.2f} um")
     return layout, top, placed, channels
 
 
-def outward(channel, net, xs, spine_x):
-    """Segments from the landings out to the spines, hopping the fewest crossings."""
+def outward(channel, net, xs, lanes):
+    """Segments from the landings out to the spines, passing the fewest links, each of which dives
+    under the track."""
     best = None
     for split in range(len(xs) + 1):
         left, right = xs[:split], xs[split:]
-        segments, hops = [], 0
+        segments, dives = [], 0
         if left:
-            inside = [x for x in channel.crossings if spine_x["left"] < x < left[-1] + 0.25]
-            segments.append(Segment(net, spine_x["left"], left[-1] + 0.25, inside))
-            hops += len(inside)
+            inside = [crossing.x for crossing in channel.crossings if lanes["left"] < crossing.x < left[-1] + 0.25]
+            segments.append(Segment(net, lanes["left"], left[-1] + 0.25, inside, open_left=False))
+            dives += len(inside)
         if right:
-            inside = [x for x in channel.crossings if right[0] - 0.25 < x < spine_x["right"]]
-            segments.append(Segment(net, right[0] - 0.25, spine_x["right"], inside))
-            hops += len(inside)
-        if best is None or hops < best[0]:
-            best = (hops, segments)
+            inside = [crossing.x for crossing in channel.crossings if right[0] - 0.25 < crossing.x < lanes["right"]]
+            segments.append(Segment(net, right[0] - 0.25, lanes["right"], inside, open_right=False))
+            dives += len(inside)
+        if best is None or dives < best[0]:
+            best = (dives, segments)
     return best[1]
 
 
-def write_manifest(output, placed, sizing, ring):
+def write_manifest(output, placed, sizing, ring, exits):
     size = sizing["cdac"]
     units, halves = [], {"p": [], "n": []}
     for site, each in sorted(placed.items()):
@@ -345,7 +384,7 @@ def write_manifest(output, placed, sizing, ring):
                                                                ring.inner.right, ring.inner.top]}],
                 "units": units,
                 "shielded": ["top_p", "top_n", "bridge_p", "bridge_n"], "ground": "vss",
-                "bridges": ["bridge_p", "bridge_n"]}
+                "bridges": ["bridge_p", "bridge_n"], "exits": exits}
     path = output.with_suffix(".manifest.json")
     path.write_text(json.dumps(manifest, indent=1) + "\n")
     return path

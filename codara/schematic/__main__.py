@@ -3,11 +3,12 @@
 import sys
 
 from codara import ROOT
+from codara.blocks.buffers import buffers
 from codara.blocks.cdac import cdac
 from codara.blocks.comparator import comparator
 from codara.blocks.switches import switch_cells
 from codara.schematic import benches, drawn
-from codara.schematic.xschem import FOLDER, NETLISTS, check_netlist, generate_cdac, netlist
+from codara.schematic.xschem import FOLDER, NETLISTS, check_netlist, generate_buffers, generate_cdac, netlist
 
 
 def log(text):
@@ -24,6 +25,7 @@ def tables():
     yield "cdac", cdac()
     for cell in switch_cells():
         yield cell.name, [cell]
+    yield "buffers", [buffers()]
 
 
 def main(steps, folder=FOLDER, output=NETLISTS):
@@ -44,6 +46,7 @@ def main(steps, folder=FOLDER, output=NETLISTS):
         log(f"schematic: {current} files of the sized {drawn.SWITCH} copies already current")
         for path in generate_cdac(folder):
             log(f"schematic: wrote {shown(path)}")
+        log(f"schematic: wrote {shown(generate_buffers(folder))}")
 
     # netlist and compare with the tables
     if "netlist" in steps:

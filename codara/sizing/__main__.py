@@ -5,12 +5,14 @@ import json
 import sys
 
 from codara.blocks.circuit import SIZING
+from codara.sizing.buffers import size_buffers
 from codara.sizing.cdac import size_cdac
 from codara.sizing.comparator import size_comparator
 from codara.sizing.parasitic import REPORT
 from codara.sizing.switches import size_switches
 
-GENERATOR = "python3 -m codara.sizing --write (codara/sizing/comparator.py, codara/sizing/cdac.py, codara/sizing/switches.py)"
+GENERATOR = ("python3 -m codara.sizing --write (codara/sizing/comparator.py, codara/sizing/cdac.py, codara/sizing/switches.py, "
+             "codara/sizing/buffers.py)")
 
 
 def bridge_parasitic(path=REPORT):
@@ -31,8 +33,13 @@ def build():
     c_p, source = bridge_parasitic()
     cdac, cdac_figures = size_cdac(c_p, source, log=log)
     switches, switch_figures = size_switches(cdac_figures["unit_fF"]["high"], figures["preamp"], log=log)
+
+    # The loads come from the committed switch schematics, so after a change to the switch sizing
+    # the buffers follow only once make schematics has run and the sizing is written again.
+    buffers, buffer_figures = size_buffers(cdac_figures["unit_fF"]["nom"], log=log)
     return {"generated_by": GENERATOR, "comparator": size, "comparator_figures": figures,
-            "cdac": cdac, "cdac_figures": cdac_figures, "switches": switches, "switch_figures": switch_figures}
+            "cdac": cdac, "cdac_figures": cdac_figures, "switches": switches, "switch_figures": switch_figures,
+            "buffers": buffers, "buffer_figures": buffer_figures}
 
 
 def main():

@@ -4,7 +4,7 @@ import argparse
 import json
 from pathlib import Path
 
-from codara.cells import cdac, comparator, switches
+from codara.cells import buffers, cdac, comparator, switches
 
 parser = argparse.ArgumentParser(prog="python3 -m codara.cells")
 parser.add_argument("steps", nargs="*", help="devices, layout or both (the default)")
@@ -19,7 +19,9 @@ if "devices" in steps:
     comparator.build_devices(sizing)
     cdac.build_devices(sizing)
     switches.build_devices(sizing)
+    buffers.build_devices(sizing)
 if "layout" in steps:
     comparator.build(comparator.OUTPUT, sizing)
     cdac.build(cdac.OUTPUT, sizing)
     switches.build(switches.OUTPUT, sizing)
+    buffers.build(buffers.OUTPUT, sizing)

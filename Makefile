@@ -22,9 +22,9 @@ sizing:
 sizing-write:
 	$(PYTHON) -m codara.sizing --write
 
-# size the bridge again from the extracted cdac, after any change to the array's layout
+# size the bridge again from the extracted core, after any change to the array's layout or its wiring
 bridge: schematics layout netlists
-	signoff extract signoff/adc_core.toml cdac
+	signoff extract signoff/adc_core.toml adc_core
 	$(PYTHON) -m codara.sizing.parasitic
 	$(PYTHON) -m codara.sizing --write
 	$(MAKE) schematics layout netlists
@@ -43,7 +43,9 @@ schematics:
 netlists:
 	$(PYTHON) -m codara.schematic netlist
 
+# the geometry bench reads the extracted cdac beside the core for its coupling figure
 signoff: setup all
+	signoff extract signoff/adc_core.toml cdac
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
@@ -52,10 +54,11 @@ signoff: setup all
 	    --limits signoff/$$name.limits.toml --pending signoff/pending || status=1; \
 	done; exit $$status
 
-# the offset test runs Monte Carlo on the drawn preamp and the bridge test reads the cdac's
-# parasitics, so both are extracted first
+# the offset test runs Monte Carlo on the drawn preamp, the bridge and coupling tests read the
+# parasitics of the cdac and the core, and the settling study runs on the extracted core, so all
+# three are extracted first
 test: setup layout netlists
-	signoff extract signoff/adc_core.toml comparator cdac
+	signoff extract signoff/adc_core.toml comparator cdac adc_core
 	$(PYTHON) -m pytest -v -s tests
 
 # Monte Carlo outside CI: 300 offset samples, and the schematic linearity rows over 30 samples
@@ -73,6 +76,7 @@ FIGURES ?= doc/figures
 
 doc: svg layout
 	$(PYTHON) -m codara.cells.picture build/gds/comparator.gds $(FIGURES)/comparator_layout.png
+	$(PYTHON) -m codara.cells.picture build/gds/adc_core.gds $(FIGURES)/adc_core_layout.png
 
 # xschem needs a $HOME/.xschem, so it runs in a scratch home, and the sized copies of dac_switch.sch
 # get no figure of their own

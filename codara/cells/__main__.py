@@ -4,7 +4,7 @@ import argparse
 import json
 from pathlib import Path
 
-from codara.cells import buffers, cdac, comparator, switches
+from codara.cells import adc_core, buffers, cdac, comparator, switches
 
 parser = argparse.ArgumentParser(prog="python3 -m codara.cells")
 parser.add_argument("steps", nargs="*", help="devices, layout or both (the default)")
@@ -25,3 +25,4 @@ if "layout" in steps:
     cdac.build(cdac.OUTPUT, sizing)
     switches.build(switches.OUTPUT, sizing)
     buffers.build(buffers.OUTPUT, sizing)
+    adc_core.build(adc_core.OUTPUT)

@@ -3,6 +3,7 @@
 import sys
 
 from codara import ROOT
+from codara.blocks.adc_core import adc_core
 from codara.blocks.buffers import buffers
 from codara.blocks.cdac import cdac
 from codara.blocks.comparator import comparator
@@ -26,6 +27,7 @@ def tables():
     for cell in switch_cells():
         yield cell.name, [cell]
     yield "buffers", [buffers()]
+    yield "adc_core", adc_core()
 
 
 def main(steps, folder=FOLDER, output=NETLISTS):

@@ -69,3 +69,31 @@ def test_values_file_refusals(tmp_path):
     good = tmp_path / "good.csv"
     good.write_text("row,where,value,unit,netlist\ndnl,tt sample 1,0.25,LSB,schematic\n")
     assert acceptance.read_values(good) == [("dnl", "tt sample 1", 0.25)]
+
+
+def test_the_bench_runs_on_the_core_schematic(tmp_path):
+    config = tmp_path / "adc_core.toml"
+    core = ('[[cell]]\nname = "adc_core"\nschematic = "build/netlists/adc_core.spice"\n\n'
+            '[[bench]]\nname = "linearity"\ncell = "adc_core"\ncommand = "python3 -m codara.analysis.linearity"\n')
+    config.write_text(core)
+    print("refusing a core netlist that was never built")
+    with pytest.raises(acceptance.AcceptanceError):
+        acceptance.bench_netlist(config, tmp_path)
+    netlist = tmp_path / "build" / "netlists" / "adc_core.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt adc_core\n.ends\n")
+    assert acceptance.bench_netlist(config, tmp_path) == netlist
+    cases = {
+        "cdac": core.replace('cell = "adc_core"', 'cell = "cdac"'),
+        "other schematic": core.replace("netlists/adc_core.spice", "netlists/cdac.spice"),
+        "no core cell": "[[bench]]" + core.split("[[bench]]")[1],
+        "two benches": core + core.split("\n\n")[1],
+        "garbled": core.replace("[[bench]]", "[[bench"),
+    }
+    for name, text in cases.items():
+        print(f"refusing the configuration with {name}")
+        config.write_text(text)
+        with pytest.raises(acceptance.AcceptanceError):
+            acceptance.bench_netlist(config, tmp_path)
+    with pytest.raises(acceptance.AcceptanceError):
+        acceptance.bench_netlist(tmp_path / "absent.toml", tmp_path)

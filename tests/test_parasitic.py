@@ -11,31 +11,31 @@ UNIT = 75.645e-15
 
 # P side: 10 + 2.5 + 3 fF of C_p, 1.41 + 0.5 + 0.25 fF to the LSB plates and dummy, 0.714 fF to the top plate
 # N side: 20 + 1.5 fF of C_p, 1.41 fF to an LSB plate, 0.3 fF to the top plate
-NETLIST = """* cdac, extracted by Magic
-.subckt cdac top_p top_n vss
-X0 bridge_p bottom_p0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-X1 bridge_p dummy_p sky130_fd_pr__cap_mim_m3_1 w=6
+NETLIST = """* adc_core, extracted by Magic
+.subckt adc_core top_p top_n vss
+X0 xcdac_bridge_p bottom_p0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+X1 xcdac_bridge_p dummy_p sky130_fd_pr__cap_mim_m3_1 w=6
 + l=6
-X2 top_p bridge_p sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
+X2 top_p xcdac_bridge_p sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
 X5 top_p bottom_p5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 X6 top_n bottom_n5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-C3 bridge_n bottom_n0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
-XC4 top_n bridge_n sky130_fd_pr__cap_mim_m3_1 w = 4.27 l = {4.27} mult=1
-Cw0 bridge_p untied_substrate 10f
-Cw1 vss bridge_p 2.5e-15
-Cw2 bridge_p bottom_p0 1.41f ; plate term
-Cw3 bottom_p4 bridge_p 0.5fF
-Cw4 bridge_p dummy_p 250a
-Cw5 bridge_p top_p 0.7141f
-Cw6 bridge_p
+C3 xcdac_bridge_n bottom_n0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XC4 top_n xcdac_bridge_n sky130_fd_pr__cap_mim_m3_1 w = 4.27 l = {4.27} mult=1
+Cw0 xcdac_bridge_p untied_substrate 10f
+Cw1 vss xcdac_bridge_p 2.5e-15
+Cw2 xcdac_bridge_p bottom_p0 1.41f ; plate term
+Cw3 bottom_p4 xcdac_bridge_p 0.5fF
+Cw4 xcdac_bridge_p dummy_p 250a
+Cw5 xcdac_bridge_p top_p 0.7141f
+Cw6 xcdac_bridge_p
 + bottom_p7 0.003p
-Cw7 bridge_n untied_substrate 20000a
-Cw8 bottom_n5 bridge_n c=1.5f
-Cw9 bridge_n bottom_n3 1.41f
-Cw10 top_n bridge_n 0.3f
+Cw7 xcdac_bridge_n untied_substrate 20000a
+Cw8 bottom_n5 xcdac_bridge_n c=1.5f
+Cw9 xcdac_bridge_n bottom_n3 1.41f
+Cw10 top_n xcdac_bridge_n 0.3f
 Cw11 top_p vss 50f
 Rsubstrate untied_substrate 0 1m
-.ends cdac
+.ends adc_core
 """
 
 
@@ -69,10 +69,23 @@ def test_hand_netlist(tmp_path):
     assert found["drawn_fF"]["unit"] == pytest.approx(75.645, abs=1e-3)
 
 
+def test_the_cdac_alone_reads_with_its_own_names(tmp_path):
+    cdac = NETLIST.replace("xcdac_bridge_", "bridge_").replace("adc_core", "cdac")
+    found = parasitic.figures(write(tmp_path, cdac), UNIT)
+    core = parasitic.figures(write(tmp_path, NETLIST, "adc_core.spice"), UNIT)
+    print(f"cdac {found['bridges']}, core {core['bridges']}")
+    assert found["bridges"] == {"p": "bridge_p", "n": "bridge_n"}
+    assert core["bridges"] == {"p": "xcdac_bridge_p", "n": "xcdac_bridge_n"}
+    assert found["sides"] == core["sides"]
+    assert found["bridge_error_pct"] == core["bridge_error_pct"]
+    pairs = {frozenset(net.replace("xcdac_", "") for net in key): farads for key, farads in balanced_pairs().items()}
+    assert parasitic.bridge_error(pairs, "bridge_{side}") == pytest.approx(0.0, abs=1e-12)
+
+
 def test_net_pair_in_either_order(tmp_path):
     base = NETLIST.replace("Cw11 top_p vss 50f\n", "")
-    forward = base.replace(".ends", "Cx bridge_p vss 4f\nCy bridge_p bottom_p1 2f\nCz bridge_n top_n 1f\n.ends")
-    backward = base.replace(".ends", "Cx vss bridge_p 4f\nCy bottom_p1 bridge_p 2f\nCz top_n bridge_n 1f\n.ends")
+    forward = base.replace(".ends", "Cx xcdac_bridge_p vss 4f\nCy xcdac_bridge_p bottom_p1 2f\nCz xcdac_bridge_n top_n 1f\n.ends")
+    backward = base.replace(".ends", "Cx vss xcdac_bridge_p 4f\nCy bottom_p1 xcdac_bridge_p 2f\nCz top_n xcdac_bridge_n 1f\n.ends")
     one = parasitic.figures(write(tmp_path, forward, "forward.spice"), UNIT)
     other = parasitic.figures(write(tmp_path, backward, "backward.spice"), UNIT)
     assert one["sides"] == other["sides"]
@@ -82,7 +95,7 @@ def test_net_pair_in_either_order(tmp_path):
 
 
 def test_larger_side_in_either_order(tmp_path):
-    for larger, extra in (("p", "Ce bridge_p vss 30f\n"), ("n", "Ce bridge_n vss 30f\n")):
+    for larger, extra in (("p", "Ce xcdac_bridge_p vss 30f\n"), ("n", "Ce xcdac_bridge_n vss 30f\n")):
         found = parasitic.figures(write(tmp_path, NETLIST.replace(".ends", extra + ".ends"), f"{larger}.spice"), UNIT)
         print(f"{larger} larger: P {found['sides']['p']['c_p_fF']} fF, N {found['sides']['n']['c_p_fF']} fF")
         assert found["c_p_wiring_side"] == larger
@@ -95,16 +108,17 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    ("Cw0 bridge_p untied_substrate 10f", "Cw0 bridge_p untied_substrate 1.0.0f"),
-    ("Cw0 bridge_p untied_substrate 10f", "Cw0 bridge_p 10f"),
-    ("Cw0 bridge_p untied_substrate 10f", "Cw0 bridge_p untied_substrate 10f ic=1"),
-    ("Cw0 bridge_p untied_substrate 10f", "V1 bridge_p untied_substrate 10"),
+    ("Cw0 xcdac_bridge_p untied_substrate 10f", "Cw0 xcdac_bridge_p untied_substrate 1.0.0f"),
+    ("Cw0 xcdac_bridge_p untied_substrate 10f", "Cw0 xcdac_bridge_p 10f"),
+    ("Cw0 xcdac_bridge_p untied_substrate 10f", "Cw0 xcdac_bridge_p untied_substrate 10f ic=1"),
+    ("Cw0 xcdac_bridge_p untied_substrate 10f", "V1 xcdac_bridge_p untied_substrate 10"),
     ("Rsubstrate untied_substrate 0 1m", "Rsubstrate untied_substrate 0 1mx"),
-    ("X0 bridge_p bottom_p0 sky130_fd_pr__cap_mim_m3_1", "X0 bridge_p bottom_p0 unit_cell"),
-    (".ends cdac", ".ends cdac\n.subckt other a b\n.ends other"),
-    (".ends cdac", ""),
-    ("* cdac, extracted by Magic", "+ w=1"),
-    ("* cdac, extracted by Magic", ".include other.spice"),
+    ("X0 xcdac_bridge_p bottom_p0 sky130_fd_pr__cap_mim_m3_1", "X0 xcdac_bridge_p bottom_p0 unit_cell"),
+    (".ends adc_core", ".ends adc_core\n.subckt other a b\n.ends other"),
+    (".ends adc_core", ""),
+    ("* adc_core, extracted by Magic", "+ w=1"),
+    ("* adc_core, extracted by Magic", ".include other.spice"),
+    (".subckt adc_core", ".subckt comparator"),
 ])
 def test_garbled_netlist_fails(tmp_path, change):
     old, new = change
@@ -115,10 +129,13 @@ def test_garbled_netlist_fails(tmp_path, change):
 
 
 @pytest.mark.parametrize("change", [
-    ("bridge_n", "bridge_m"),
-    ("Cw7 bridge_n untied_substrate 20000a", "Cw7 bridge_n untied_substrate 20000a\nR9 bridge_n middle 10"),
-    ("Cw7 bridge_n untied_substrate 20000a",
-     "Cw7 bridge_n untied_substrate 20000a\nM1 bridge_n g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15"),
+    ("xcdac_bridge_n", "xcdac_bridge_m"),
+    ("Cw7 xcdac_bridge_n untied_substrate 20000a",
+     "Cw7 xcdac_bridge_n untied_substrate 20000a\nR9 xcdac_bridge_n middle 10"),
+    ("Cw7 xcdac_bridge_n untied_substrate 20000a",
+     "Cw7 xcdac_bridge_n untied_substrate 20000a\nM1 xcdac_bridge_n g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15"),
+    # the cdac's own names inside a core are not its bridge nodes
+    ("xcdac_bridge_", "bridge_"),
 ])
 def test_bridge_net_missing_or_touched_by_other_devices_fails(tmp_path, change):
     old, new = change
@@ -146,9 +163,9 @@ def balanced_pairs():
     a bridge of 32/31 fF and 31 fF of MSB plates on the top plate."""
     pairs = {}
     for side in ("p", "n"):
-        pairs[frozenset((f"bottom_{side}0", f"bridge_{side}"))] = 31.0
-        pairs[frozenset((f"dummy_{side}", f"bridge_{side}"))] = 1.0
-        pairs[frozenset((f"bridge_{side}", f"top_{side}"))] = 32 / 31
+        pairs[frozenset((f"bottom_{side}0", f"xcdac_bridge_{side}"))] = 31.0
+        pairs[frozenset((f"dummy_{side}", f"xcdac_bridge_{side}"))] = 1.0
+        pairs[frozenset((f"xcdac_bridge_{side}", f"top_{side}"))] = 32 / 31
         pairs[frozenset((f"bottom_{side}9", f"top_{side}"))] = 31.0
     return pairs
 
@@ -164,7 +181,7 @@ def test_charge_model_by_hand():
 
     # 0.2 fF from bridge_n onto top_p takes 0.2 x 31 / (32 + 32/31 + 0.2) fF off the N side's LSB charge,
     # and adds the same load to bridge_n
-    pairs[frozenset(("bridge_n", "top_p"))] = 0.2
+    pairs[frozenset(("xcdac_bridge_n", "top_p"))] = 0.2
     total = 32 + 32 / 31 + 0.2
     lsb_n = 31 / total * (32 / 31 - 0.2)
     hand = 32 * (31 / 32 - 0.1 + lsb_n) / 62 - 1
@@ -174,7 +191,7 @@ def test_charge_model_by_hand():
     # the same couplings on the other side give the same error
     mirrored = balanced_pairs()
     mirrored[frozenset(("bottom_n0", "top_p"))] = 0.1
-    mirrored[frozenset(("bridge_p", "top_n"))] = 0.2
+    mirrored[frozenset(("xcdac_bridge_p", "top_n"))] = 0.2
     assert parasitic.bridge_error(mirrored) == pytest.approx(hand, rel=1e-9)
 
 
@@ -189,7 +206,7 @@ def test_equivalent_c_p_gives_the_schematic_the_same_error():
 
 def test_charge_model_refuses_a_floating_bridge():
     pairs = balanced_pairs()
-    for key in [key for key in pairs if "bridge_n" in key]:
+    for key in [key for key in pairs if "xcdac_bridge_n" in key]:
         del pairs[key]
     with pytest.raises(ValueError):
         parasitic.bridge_error(pairs)

@@ -10,6 +10,8 @@ from pathlib import Path
 from codara import ROOT
 
 CONFIG = "signoff/adc_core.toml"
+CELL = "adc_core"
+NETLIST = "build/netlists/adc_core.spice"
 LIMITS = ROOT / "signoff" / "adc_core.limits.toml"
 VALUES = ROOT / "build" / "signoff" / "adc_core.sim.linearity" / "spec" / "values.csv"
 BENCH = "linearity"
@@ -27,6 +29,27 @@ def binding_rows(path=LIMITS, bench=BENCH):
     if not found:
         raise AcceptanceError(f"no binding row of {path} takes its figure from {bench}")
     return found
+
+
+def bench_netlist(path=ROOT / CONFIG, root=ROOT, bench=BENCH):
+    """The schematic netlist that signoff gives the bench, which must be the whole core's, and present."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise AcceptanceError(f"cannot read {path}: {error}") from None
+    entries = [entry for entry in config.get("bench", []) if entry.get("name") == bench]
+    if len(entries) != 1:
+        raise AcceptanceError(f"{path} holds {len(entries)} {bench} benches, one expected")
+    if entries[0].get("cell") != CELL:
+        raise AcceptanceError(f"the {bench} bench of {path} runs on {entries[0].get('cell')}, not on {CELL}")
+    cells = [entry for entry in config.get("cell", []) if entry.get("name") == CELL]
+    if len(cells) != 1 or cells[0].get("schematic") != NETLIST:
+        raise AcceptanceError(f"{path} gives the {CELL} cell no schematic {NETLIST}")
+    netlist = Path(root) / NETLIST
+    if not netlist.is_file():
+        raise AcceptanceError(f"{netlist} is missing; run make netlists")
+    return netlist
 
 
 def read_values(path=VALUES, netlist="schematic"):
@@ -75,6 +98,7 @@ def judge(values, rows, samples):
 
 
 def simulate(samples, log=print):
+    log(f"acceptance: {BENCH} on {bench_netlist()}")
     command = ["signoff", "sim", CONFIG, BENCH, "--schematic", "--samples", str(samples)]
     log(f"acceptance: {' '.join(command)}")
     VALUES.unlink(missing_ok=True)

@@ -6,12 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-from codara import ROOT
 from codara.analysis import loop, sar, spectrum, weights
 from codara.blocks.circuit import load_sizing
 from codara.spice import SimulationError, run
 
-COMPARATOR = ROOT / "build" / "netlists" / "comparator.spice"
 # trial word whose level gives the DAC's own offset
 OFFSET_WORD = sar.MSB_TRIAL
 
@@ -23,20 +21,17 @@ def environment(name):
     return value
 
 
-def measure(header, netlist, folder, vref, comparator=COMPARATOR, log=print):
-    """Weights of the DAC and the comparator's noise, from one ngspice run."""
-    netlist_text = Path(netlist).read_text()
+def measure(header, netlist, folder, vref, vdd, log=print):
+    """Weights of the DAC and the comparator's noise, from one ngspice run on the core."""
     bridge = 0.0
-    if not weights.has_wiring(netlist_text):
+    if not weights.core_has_wiring(Path(netlist).read_text()):
         # a schematic has no wiring, so the bridge nodes get the C_p that the bridge was sized for
         bridge = float(load_sizing()["cdac"]["c_p_fF"])
         log(f"linearity: {netlist} holds no wiring capacitance, {bridge:.2f} fF added on each bridge node")
-    log(f"linearity: comparator netlist {comparator}")
-    text = weights.deck(header, netlist, comparator, bridge_fF=bridge)
-    values = run(text, folder)
-    if "noise_mv" not in values:
-        raise weights.BenchError("the comparator's noise is missing from the run")
-    return weights.weights(values, vref), values["noise_mv"], bridge
+    values = run(weights.deck(header, netlist, vdd, bridge_fF=bridge), folder)
+    noise_mv = weights.noise_mv(values)
+    log(f"linearity: preamp gain {values['preamp_gain']:.4f} from the top plates, noise {noise_mv:.4f} mV rms at them")
+    return weights.weights(values, vref), noise_mv, values["preamp_gain"], bridge
 
 
 def evaluate(measured, vcm, vdd, noise_mv, seed, folder, log=print):
@@ -68,9 +63,8 @@ def evaluate(measured, vcm, vdd, noise_mv, seed, folder, log=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m codara.analysis.linearity")
     parser.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cdac netlist (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--netlist", help="adc_core netlist, extracted or schematic (default $SIGNOFF_NETLIST)")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--comparator", default=str(COMPARATOR), help="comparator netlist for the noise and the input")
     arguments = parser.parse_args(argv)
     try:
         header = arguments.header or environment("SIGNOFF_HEADER")
@@ -78,18 +72,19 @@ def main(argv=None):
         folder = Path(arguments.folder or environment("SIGNOFF_DIR"))
         vref, vcm, vdd = (float(environment(name)) for name in ("SIGNOFF_VREF", "SIGNOFF_VCM", "SIGNOFF_VDD"))
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        for path in (header, netlist, arguments.comparator):
+        for path in (header, netlist):
             if not Path(path).is_file():
                 raise weights.BenchError(f"{path} is missing")
         folder.mkdir(parents=True, exist_ok=True)
 
-        measured, noise_mv, bridge = measure(header, netlist, folder, vref, arguments.comparator)
+        measured, noise_mv, gain, bridge = measure(header, netlist, folder, vref, vdd)
         measured.save(folder / "weights.json")
         figures = evaluate(measured, vcm, vdd, noise_mv, seed, folder)
     except (weights.BenchError, sar.WeightError, spectrum.SpectrumError, SimulationError, loop.LoopError,
             ValueError, RuntimeError) as error:
         print(f"linearity: error: {error}", file=sys.stderr)
         return 1
+    figures["preamp_gain"] = gain
     figures["bench_c_p_ff"] = bridge
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -11,10 +11,13 @@ from pathlib import Path
 from codara import ROOT
 from codara.sizing import cdac
 
-NETLIST = ROOT / "build" / "extracted" / "cdac.spice"
+NETLIST = ROOT / "build" / "extracted" / "adc_core.spice"
 REPORT = ROOT / "design" / "cdac_parasitic.json"
 GENERATOR = "python3 -m codara.sizing.parasitic (codara/sizing/parasitic.py)"
 SIDES = ("p", "n")
+# bridge node of each side as the extraction of each cell names it
+BRIDGES = {"adc_core": "xcdac_bridge_{side}", "cdac": "bridge_{side}"}
+BRIDGE = BRIDGES["adc_core"]
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(rf"['\"{{]?({cdac.NUMBER})(meg|[tgkmunpfa]?)(f?)['\"}}]?", re.I)
@@ -137,17 +140,25 @@ def device(words):
     return model, [word.lower() for word in words[1:plain[-1]]], parameters
 
 
-def side_nets(side):
+def bridge_names(text):
+    """The bridge node pattern of the one subcircuit of a netlist, from the cell's name."""
+    names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+    if len(names) != 1 or names[0].lower() not in BRIDGES:
+        raise ValueError(f"subcircuits {names}, where one of {', '.join(BRIDGES)} is expected")
+    return BRIDGES[names[0].lower()]
+
+
+def side_nets(side, bridge=BRIDGE):
     return {
-        "bridge": f"bridge_{side}",
+        "bridge": bridge.format(side=side),
         "top": f"top_{side}",
         "plates": {f"bottom_{side}{bit}" for bit in range(len(cdac.LSB_UNITS))} | {f"dummy_{side}"},
     }
 
 
-def side_figures(side, capacitors, devices, resistors):
+def side_figures(side, capacitors, devices, resistors, bridge=BRIDGE):
     """C_p of one side's bridge node and the terms left out of it, in F."""
-    nets = side_nets(side)
+    nets = side_nets(side, bridge)
     bridge = nets["bridge"]
     mims = [nodes for model, nodes, _ in devices if bridge in nodes]
     if not mims and not any(bridge in pair[:2] for pair in capacitors):
@@ -191,7 +202,7 @@ def pair_capacitance(capacitors, devices, nominal):
     return pairs
 
 
-def top_plate_charge(pairs, side, nets):
+def top_plate_charge(pairs, side, nets, bridge=BRIDGE):
     """Differential charge on the top plates for one volt on the given bottom plates of one side, in F.
 
     Each bottom plate reaches the top plates directly and through both bridge nodes, which swing by
@@ -206,39 +217,40 @@ def top_plate_charge(pairs, side, nets):
     charge = 0.0
     for net in nets:
         charge += between(net, own) - between(net, far)
-        for bridge in (f"bridge_{side}", f"bridge_{other}"):
-            total = sum(farads for key, farads in pairs.items() if bridge in key)
+        for node in (bridge.format(side=side), bridge.format(side=other)):
+            total = sum(farads for key, farads in pairs.items() if node in key)
             if total <= 0:
-                raise ValueError(f"no capacitance on {bridge}")
-            charge += between(net, bridge) / total * (between(bridge, own) - between(bridge, far))
+                raise ValueError(f"no capacitance on {node}")
+            charge += between(net, node) / total * (between(node, own) - between(node, far))
     return charge
 
 
-def bridge_error(pairs):
+def bridge_error(pairs, bridge=BRIDGE):
     """Error of an LSB unit's weight against 1/32 of an MSB unit's, over both sides of the differential DAC."""
     lsb_bits = range(len(cdac.LSB_UNITS))
     msb_bits = range(len(cdac.LSB_UNITS), cdac.BITS)
-    lsb = sum(top_plate_charge(pairs, side, [f"bottom_{side}{bit}" for bit in lsb_bits]) for side in SIDES)
-    msb = sum(top_plate_charge(pairs, side, [f"bottom_{side}{bit}" for bit in msb_bits]) for side in SIDES)
+    lsb = sum(top_plate_charge(pairs, side, [f"bottom_{side}{bit}" for bit in lsb_bits], bridge) for side in SIDES)
+    msb = sum(top_plate_charge(pairs, side, [f"bottom_{side}{bit}" for bit in msb_bits], bridge) for side in SIDES)
     if msb <= 0:
         raise ValueError("the MSB arrays put no charge on the top plates")
     return cdac.lsb_units() * lsb / msb - 1
 
 
-def drawn_plates(devices, nominal):
+def drawn_plates(devices, nominal, bridge=BRIDGE):
     """Nominal unit and bridge capacitance as drawn, in F, from the MIMs on the top plates."""
+    bridge_pair = {bridge.format(side="p"), "top_p"}
     units, bridges = set(), set()
     for model, nodes, parameters in devices:
         if cdac.MODEL not in model:
             continue
         farads = cdac.capacitance(value(parameters["w"]), value(parameters["l"]), nominal)
-        if set(nodes[:2]) == {"bridge_p", "top_p"}:
+        if set(nodes[:2]) == bridge_pair:
             bridges.add(round(farads, 21))
         elif "top_p" in nodes[:2]:
             units.add(round(farads, 21))
     if len(units) != 1 or len(bridges) != 1:
         raise ValueError(f"{len(units)} unit sizes and {len(bridges)} bridge sizes on top_p, one each expected")
-    halves = sum(1 for model, nodes, _ in devices if cdac.MODEL in model and set(nodes[:2]) == {"bridge_p", "top_p"})
+    halves = sum(1 for model, nodes, _ in devices if cdac.MODEL in model and set(nodes[:2]) == bridge_pair)
     return units.pop(), halves * bridges.pop()
 
 
@@ -248,16 +260,17 @@ def equivalent_c_p(error, unit, bridge):
 
 
 def figures(netlist=NETLIST, unit=None, nominal=None):
-    """C_p of both bridge nodes of an extracted cdac netlist, and the C_p that stands for the whole
-    extracted view, in fF and in units."""
+    """C_p of both bridge nodes of an extracted core (or cdac) netlist, and the C_p that stands for the
+    whole extracted view, in fF and in units."""
     path = Path(netlist)
     text = path.read_text()
     capacitors, devices, resistors = parse(text)
+    bridge = bridge_names(text)
     nominal = nominal or cdac.read_kit()["corners"]["nom"]
     unit = unit or cdac.chosen_unit()[1]
     sides = {}
     for side in SIDES:
-        found = side_figures(side, capacitors, devices, resistors)
+        found = side_figures(side, capacitors, devices, resistors, bridge)
         sides[side] = {
             "c_p_fF": round(found["c_p"] * 1e15, 4),
             "c_p_units": round(found["c_p"] / unit, 4),
@@ -269,8 +282,8 @@ def figures(netlist=NETLIST, unit=None, nominal=None):
 
     # fold the plate terms and the couplings to the top plates into one C_p
     pairs = pair_capacitance(capacitors, devices, nominal)
-    error = bridge_error(pairs)
-    drawn_unit, drawn_bridge = drawn_plates(devices, nominal)
+    error = bridge_error(pairs, bridge)
+    drawn_unit, drawn_bridge = drawn_plates(devices, nominal, bridge)
     equivalent = equivalent_c_p(error, drawn_unit, drawn_bridge)
     shown = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path.resolve()
     return {
@@ -278,6 +291,7 @@ def figures(netlist=NETLIST, unit=None, nominal=None):
         "netlist": str(shown),
         "netlist_sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
         "unit_fF": round(unit * 1e15, 4),
+        "bridges": {side: bridge.format(side=side) for side in SIDES},
         "sides": sides,
         "c_p_wiring_fF": sides[larger]["c_p_fF"],
         "c_p_wiring_side": larger,
@@ -290,13 +304,14 @@ def figures(netlist=NETLIST, unit=None, nominal=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m codara.sizing.parasitic")
-    parser.add_argument("netlist", nargs="?", default=str(NETLIST), help="extracted cdac netlist")
+    parser.add_argument("netlist", nargs="?", default=str(NETLIST), help="extracted adc_core netlist")
     parser.add_argument("--output", default=str(REPORT), help="report to write (default design/cdac_parasitic.json)")
     args = parser.parse_args(argv)
     print(f"parasitic: reading {args.netlist}", flush=True)
     found = figures(args.netlist)
     for side, values in found["sides"].items():
-        print(f"parasitic: bridge_{side} wiring {values['c_p_fF']:.2f} fF ({values['c_p_units']:.3f} units), "
+        print(f"parasitic: {found['bridges'][side]} wiring {values['c_p_fF']:.2f} fF "
+              f"({values['c_p_units']:.3f} units), "
               f"left out {values['excluded_fF']}")
     print(f"parasitic: bridge error {found['bridge_error_pct']:+.3f} % with the drawn bridge, "
           f"which a C_p of {found['c_p_fF']:.2f} fF ({found['c_p_units']:.3f} units) gives the schematic")

@@ -343,8 +343,12 @@ combined models.
        shields on a correct layout.
      - minor
      - The routes run in the order ground, top_p, ground, top_n, ground.
-     - Geometry bench on the built adc_core, not built yet
-       (``unbuilt:cells:adc_core``).
+     - ``test_finding_21_top_plate_routes_need_ground_between`` in
+       ``tests/test_geometry.py`` (the pair on neighbouring tracks counts two
+       missing shields, the order ground, top_p, ground, top_n, ground none),
+       ``test_bundle_order`` in ``tests/test_core_layout.py`` on the built
+       core, and the geometry bench on adc_core in
+       ``signoff/adc_core.toml``.
 
 Cases from a second review
 --------------------------

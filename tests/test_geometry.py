@@ -826,9 +826,9 @@ def test_present_cdac_coupling_places():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the present cdac couples 0.466 fF from bottom_n4 into top_p (0.23 LSB with its twin "
-                          "0.415 fF from bottom_p4 into top_n), at the capm edges of top_p units beside bottom_n4 "
-                          "units, against 0.204 fF")
+                   reason="the cdac couples 0.392 fF from bottom_p4 into top_n (0.19 LSB with its twin from "
+                          "bottom_n4 into top_p), at the capm edges of top_n units beside bottom_p4 units, against "
+                          "0.204 fF; listed as plan:adc_core:coupling")
 def test_present_cdac_coupling_within_bound():
     if not EXTRACTED.is_file():
         pytest.fail("no extracted cdac; run signoff extract signoff/adc_core.toml cdac")

@@ -72,8 +72,8 @@ def main(argv=None):
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     runs = {corner: load(Path(arguments.runs) / corner) for corner in CORNERS}
-    linearity_plot(runs, output / "linearity_dnl_inl.png", f"extracted cdac, {arguments.label}")
-    spectrum_plot(runs["tt"][1], output / "linearity_fft.png", f"extracted cdac at tt, {arguments.label}")
+    linearity_plot(runs, output / "linearity_dnl_inl.png", f"extracted adc_core, {arguments.label}")
+    spectrum_plot(runs["tt"][1], output / "linearity_fft.png", f"extracted adc_core at tt, {arguments.label}")
     print(f"plots: wrote {output / 'linearity_dnl_inl.png'} and {output / 'linearity_fft.png'}")
     return 0
 

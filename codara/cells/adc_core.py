@@ -257,7 +257,7 @@ def bundle(top, x_p, x_n, y_exit, y_n, x_end, branches):
     return rise, level, y_p, grounds_x, grounds_y
 
 
-def plate_to_bus(top, cdac, metal2, pin, bus_point, bus):
+def plate_to_bus(top, metal2, pin, bus_point, bus):
     """A switch cell's plate over to its bottom-plate bus in the array, on metal2, with the bus
     carried on up in metal3 where it stops short of the wire."""
     x = bus_point.x
@@ -368,7 +368,7 @@ def build(output=OUTPUT):
     stub(top, rise.right - 0.4, pin.x + 0.2, pin.y)
     stack(top, snap(rise.right - 0.4), pin.y, "met2", "met3")
 
-    # the comparator's supplies and bias run west under the bundle; its ground ties the plane
+    # the comparator's supplies and bias west under the bundle, its ground tied to the plane
     for name in ("vss", "vdd", "ibias"):
         westward.append((name, pins[name].y, pins[name].x + 0.2))
     stack(top, snap(rise.left + 0.5), pins["vss"].y, "met2", "met3")
@@ -405,7 +405,6 @@ def build(output=OUTPUT):
     p_lines, _ = line_positions(P_LINES, p_edge + CHANNEL_GAP, 1)
     n_lines, _ = line_positions(N_LINES, n_edge - CHANNEL_GAP, -1)
     cdac_metal2 = db.Region(cdac.cell.begin_shapes_rec(layout.find_layer(*LAYERS["met2"]))).merged()
-
     metal2_boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in cdac_metal2.each()]
 
     def clear(bus, y):
@@ -432,7 +431,7 @@ def build(output=OUTPUT):
                 pin = points[0]
                 if pin_name == "plate":
                     bus = f"bottom_{side}{each.bit}" if each.bit is not None else f"dummy_{side}"
-                    plate_to_bus(top, cdac, cdac_metal2, pin, buses[bus], bus)
+                    plate_to_bus(top, cdac_metal2, pin, buses[bus], bus)
                     continue
                 net = {"in": "vinp" if side == "p" else "vinn", "sample": "sample_drive",
                        "bit": f"bit_{side}[{each.bit}]"}.get(pin_name, pin_name)

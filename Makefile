@@ -89,13 +89,14 @@ svg:
 	  test -s $$figure || { echo "doc: xschem wrote no $$figure"; rm -rf $$home; exit 1; }; \
 	done; rm -rf $$home
 
-# comparator and switch cells at the corners and crossings, outside CI, after make signoff;
-# both studies run and write their tables before a miss in either fails the target
+# comparator, switch cells and the core's settling at the corners and crossings, outside CI, after
+# make signoff; every study runs and writes its table before a miss in any fails the target
 characterise:
-	signoff extract signoff/adc_core.toml comparator
+	signoff extract signoff/adc_core.toml comparator adc_core
 	cells=$$($(PYTHON) -m codara.characterise.switches --list-cells) && signoff extract signoff/adc_core.toml $$cells
 	@status=0; $(PYTHON) -m codara.characterise.crossings || status=1; \
-	$(PYTHON) -m codara.characterise.switches --workers $$(nproc) || status=1; exit $$status
+	$(PYTHON) -m codara.characterise.switches --workers $$(nproc) || status=1; \
+	$(PYTHON) -m codara.analysis.settling --crossings --workers $$(nproc) || status=1; exit $$status
 
 clean:
 	rm -rf build

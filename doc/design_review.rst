@@ -322,9 +322,15 @@ combined models.
        sum of exponentials and a step-by-step integration, and a group's time
        constant against a transient of the schematic cell, and
        ``tests/test_settling.py``, which steps the word from 512 to 768 and
-       from 512 to 256 on the schematic core at tt and ss_hot and holds the
-       preamp's output at the latch edge within 0.1 LSB of its settled value.
-       The same study on the extracted core comes with the core's layout.
+       from 512 to 256 on the extracted core at tt, ss_hot and ff_cold and
+       holds the preamp's output at the latch edge, referred to the converter
+       input, within 0.1 LSB of its settled value (``make characterise`` adds
+       the sf and fs crossings). The extracted core misses at tt (+0.187 LSB),
+       ss_hot (+0.108 LSB) and fs_hot (+0.134 LSB): the DAC has settled, but
+       the extracted preamp's loaded pole is 2.3 ns to 2.95 ns against the
+       schematic's 0.96 ns to 1.25 ns that the switch sizing budgets. The
+       misses are listed (``plan:adc_core:settling``) and held as listed
+       misses in the test.
    * - 20
      - The conversion bench compared codes at their centres with a model that
        had no comparator offset. A comparator with 2 mV of systematic offset

@@ -131,8 +131,8 @@ def test_sample_drive_against_a_hand_calculation():
     hand_width = hand_load / (5 * figures["unit_inverter_fF_per_um"])
     size = load_sizing()["buffers"]["sample"]
     width = sizing.total_width(size["second_n"])
-    print(f"sample_drive: {hand_load:.1f} fF by hand against {figures['load_fF']['sample_drive']['total']} fF, "
-          f"second NMOS {hand_width:.2f} um by hand against {width:.2f} um drawn")
+    print(f"sample_drive: {hand_load:.1f} fF from the hand formula against {figures['load_fF']['sample_drive']['total']} fF, "
+          f"second NMOS {hand_width:.2f} um from the hand formula against {width:.2f} um drawn")
     assert figures["load_fF"]["sample_drive"]["total"] == pytest.approx(hand_load, abs=0.01)
     assert width == pytest.approx(hand_width, rel=0.01)
     assert sizing.total_width(size["second_p"]) == pytest.approx(2 * hand_width, rel=0.01)

@@ -227,7 +227,7 @@ Each switch cell is placed like the comparator. The transmission gate stands at 
 | dac_switch_dummy | 38.96 by 16.23 |
 | top_switch | 17.68 by 15.47 |
 
-Every device sits in a slot of at least 4.6 um, as in the comparator, so the cells are wide for their device area. Stacked in one column the eleven cells of a side would stand about 216 um tall, against the cdac's 178.4 um.
+Every device sits in a slot of at least 4.6 um, as in the comparator, so the cells are wide for their device area. Stacked in one column the eleven cells of a side would stand about 216 um tall, against the cdac's 180.7 um.
 
 ### Measured behaviour
 
@@ -392,22 +392,22 @@ The tests check the project's own figures against a second source.
 | a group's time constant from its measured on-resistance | a transient of the schematic msb16 cell discharging an ideal capacitor through its ground path, within 20 % (0.088 ns against 0.086 ns on commit 7a73b72), and the switch bench's ground and vref tails on the schematic within 20 % (0.099 ns against 0.086 ns and 0.127 ns against 0.111 ns) |
 | hold widths | a hand calculation of leakage times resistance against 0.1 LSB, with the corners in both orders |
 | crowbar limit | a hundredth of 200 uA at 2 MS/s over 44 falling bits, 22.7 fC |
-| buffer sizing | the load of `sample_drive` and the width of its second NMOS by hand from the measured pin loads and the wiring allowance |
-| bottom-plate coupling | hand-written netlists with unequal couplings in both orders, parallel cards summed and a MIM's own plates left out, and the bound of 0.20 fF by hand from the unit at its low corner |
+| buffer sizing | a hand calculation of the load of `sample_drive` and the width of its second NMOS from the measured pin loads and the wiring allowance |
+| bottom-plate coupling | small netlists written out in `tests/test_geometry.py`, with unequal couplings in both orders, parallel cards summed and a MIM's own plates left out, and a hand calculation of the 0.20 fF bound from the unit at its low corner |
 
 After each `signoff run`, `make signoff` runs `python3 -m codara.checks.pending` on the configuration's `build/signoff/NAME/report.json`, its locked limits file and `signoff/pending`. Every stretch row that signoff reports missed or not measured must be listed as `stretch:CONFIG:ROW`, and a missed row's reason must quote the reported figure to two decimals (for example 65.58). A row is removed as soon as signoff reports it met. The check prints one line per stretch row and fails, and with it `make signoff` and CI, when the list and the report disagree, or when the report is missing, unreadable or holds a note that it cannot read. Bounds of the plan that the project's own benches hold, and that a crossing misses, are listed as `plan:BLOCK:FIGURE` with their best figure.
 
 ## CI
 
-`.ci/run` installs what it uses (iverilog among them), builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured in fresh clones with an empty HOME, on all 8 cores of this machine (commit 0a732a2) and held to 2 of them with `taskset` (commit 6a003b3, which differs from it in comments and in where two source writers live).
+`.ci/run` installs what it uses (iverilog among them), builds everything from source, runs `make test`, prints `signoff/pending` and runs `make signoff`. It prints the time of each step. The times below were measured in fresh clones of commit 5652927 with an empty HOME, on all 8 cores of this machine and held to 2 of them with `taskset`.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install | 7 | 7 |
-| build (sizing, devices, layout, netlists) | 52 | 77 |
-| test | 613 | 595 |
+| install | 7 | 6 |
+| build (sizing, devices, layout, netlists) | 113 | 135 |
+| test | 827 | 857 |
 | pending | 0 | 0 |
-| signoff adc_core: DRC, LVS and extraction of the comparator, the cdac and the twelve switch cells, five benches and six faults | 446 | 609 |
-| total | 1118 | 1288 |
+| signoff adc_core: DRC, LVS and extraction of the core and its fifteen cells, five benches and six faults | 663 | 1337 |
+| total | 1610 | 2335 |
 
-The test step now holds the switch bench on four schematic cells at tt (about a minute), the settling study at tt and ss_hot (four runs of about a minute at each corner, on 2 workers), the schematic linearity acceptance at the three corners and the ngspice loop tests. The linearity bench runs 34 times in the signoff step (the three corners, the nominal tt run and 30 samples), at about 10 s of one core each, and the two DNL faults each rebuild the cdac and run it at the three corners. The build step now runs the switch sizing, which measures the on-resistances at eleven corners and the decode delay twice. The limit is 60 minutes on 2 cores.
+The test step holds 584 tests and 3 listed misses (the settling study at tt and ss_hot, and the cdac's largest coupling against its bound). Its longest parts are the settling study on the extracted core at the three corners (twelve runs of 50 s to 80 s of one core, on 2 workers), the switch bench on four schematic cells, the weight deck on the extracted core, the schematic linearity acceptance at the three corners and the ngspice loop tests. The linearity bench runs 34 times in the signoff step (the three corners, the nominal tt run and 30 samples), at 50 s to 60 s of one core each on the extracted core, and the two DNL faults each rebuild the core and run it at the three corners. The build step runs the switch and buffer sizing, which measure the on-resistances at eleven corners, the decode delay twice and the buffers' loads and delays. The limit is 60 minutes on 2 cores, and the 2-core run took 39 minutes.

@@ -491,7 +491,10 @@ def exit_cell(listed):
     return cell, data
 
 
-@pytest.mark.parametrize("listed, expected", [((20.0, 0.0), 0), (None, 1), ((20.0, 0.35), 1), ((20.35, 0.0), 1)])
+# The 0.6 um exit box covers the 0.5 um end face until it stands 0.05 um off, and an uncovered
+# stretch counts once it passes 0.02 um, so the listed point may stand 0.07 um off.
+@pytest.mark.parametrize("listed, expected", [((20.0, 0.0), 0), (None, 1), ((20.0, 0.07), 0), ((20.0, 0.075), 1),
+                                              ((20.0, 0.35), 1), ((20.35, 0.0), 1)])
 def test_exit_end_face(tmp_path, listed, expected):
     cell, data = exit_cell(listed)
     figures = check(tmp_path, cell, data)
@@ -857,7 +860,31 @@ def test_command_line(tmp_path):
 
     netlist = tmp_path / "cdac.spice"
     netlist.write_text(NETLIST.format(extra=""))
-    assert run("--netlist", netlist, stem).returncode != 0, "a netlist with no bridge nets to look for passed"
+    assert run("--netlist", netlist, stem).returncode != 0, "a netlist of a cell that was not given passed"
+
+
+def bridge_cell(tmp_path, name):
+    """A cell named `name` whose manifest lists bridge_p as its bridge net."""
+    cell = Sketch(name)
+    return save(tmp_path, cell, manifest(cell=name, matched=[pair(cell, 0.0, 0.0)], bridges=["bridge_p"]), name)
+
+
+def test_bridge_nets_of_the_netlists_cell(tmp_path):
+    # the netlist's one subcircuit picks the manifest whose bridge nets are looked up
+    other = bridge_cell(tmp_path, "other")
+    cdac = bridge_cell(tmp_path, "cdac")
+    netlist = tmp_path / "cdac.spice"
+    netlist.write_text(NETLIST.format(extra=""))
+    figures = geometry.check([other, cdac], netlist)
+    print(f"bridge_node_devices = {figures['bridge_node_devices']}")
+    assert figures["bridge_node_devices"] == 0
+    with pytest.raises(GeometryError, match="not among the cells"):
+        geometry.check([other], netlist)
+
+    # a netlist with a second subcircuit is not flat
+    netlist.write_text(NETLIST.format(extra="") + ".subckt spare a b\n.ends\n")
+    with pytest.raises(GeometryError, match="one subcircuit"):
+        geometry.check([cdac], netlist)
 
 
 def test_command_line_coupling(tmp_path):

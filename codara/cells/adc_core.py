@@ -7,8 +7,9 @@ import klayout.db as db
 
 from codara import ROOT
 from codara.blocks.switches import BIT_GROUPS
-from codara.layout.geometry import label, rect, snap
+from codara.layout.geometry import centred, label, rect, snap
 from codara.layout.layers import LAYERS
+from codara.primitives.cap_array import via3_along
 from codara.primitives.guard_ring import guard_ring
 
 GDS = ROOT / "build" / "gds"
@@ -68,24 +69,20 @@ VIAS = {"via1": ("met1", "met2", 0.15, 0.32, 0.32), "via2": ("met2", "met3", 0.2
 METALS = ("met1", "met2", "met3", "met4", "met5")
 
 
-def square(cell, name, x, y, size):
-    return rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def stack(cell, x, y, bottom, top):
     """Vias from one metal up to another at a point, with pads big enough to stand alone."""
     for index in range(METALS.index(bottom), METALS.index(top)):
         name = f"via{index + 1}"
         lower, upper, cut, lower_pad, upper_pad = VIAS[name]
-        square(cell, name, x, y, cut)
-        square(cell, lower, x, y, lower_pad)
-        square(cell, upper, x, y, upper_pad)
+        centred(cell, name, x, y, cut, cut)
+        centred(cell, lower, x, y, lower_pad, lower_pad)
+        centred(cell, upper, x, y, upper_pad, upper_pad)
 
 
 def tap_line(cell, x, y):
     """Via2 from a metal2 stub onto a narrow metal3 line, its pad drawn along the line."""
-    square(cell, "via2", x, y, 0.2)
-    square(cell, "met2", x, y, 0.37)
+    centred(cell, "via2", x, y, 0.2, 0.2)
+    centred(cell, "met2", x, y, 0.37, 0.37)
     rect(cell, "met3", x - 0.17, y - 0.25, x + 0.17, y + 0.25)
 
 
@@ -155,7 +152,6 @@ TRACK_GAP = 0.8
 BUNDLE_PITCH = 1.25
 PLANE_MARGIN = 0.5
 OUTER_PLANE_MARGIN = 1.4
-VIA3_PITCH = 2.0
 TERMINAL_INSET = 1.5
 
 P_LINES = ["vss", "vdd", "vinp", "vref", "vcm", "ibias"] + [f"bit_p[{bit}]" for bit in reversed(range(BITS))] \
@@ -186,17 +182,11 @@ def ground_line(cell, metal_box, inset=0.3):
     """A grounded metal4 line with via3 to the plane under it along its length, none within
     `inset` of its ends."""
     rect(cell, "met4", metal_box.left, metal_box.bottom, metal_box.right, metal_box.top)
-    horizontal_line = metal_box.width() >= metal_box.height()
-    length = metal_box.width() if horizontal_line else metal_box.height()
-    count = max(1, int((length - 2 * inset) / VIA3_PITCH) + 1)
-    step = (length - 2 * inset) / max(count - 1, 1)
-    for index in range(count):
-        offset = inset + index * step if count > 1 else length / 2
-        if horizontal_line:
-            x, y = metal_box.left + offset, metal_box.center().y
-        else:
-            x, y = metal_box.center().x, metal_box.bottom + offset
-        square(cell, "via3", snap(x), snap(y), 0.2)
+    shift = inset - 0.3
+    if metal_box.width() >= metal_box.height():
+        via3_along(cell, metal_box.left + shift, metal_box.right - shift, metal_box.center().y)
+    else:
+        via3_along(cell, metal_box.bottom + shift, metal_box.top - shift, metal_box.center().x, along_y=True)
 
 
 def cdac_exits(cdac_box, manifest):

@@ -599,13 +599,13 @@ def other_layers(drawing, nets, ground, name, excluded):
     """Shapes of the net below metal4 that are neither via landings nor a dive under the ground
     plane, and metal5 hops not over ground."""
     own = nets.shapes(name, "met4")
-    plane = nets.shapes(ground, "met3") + nets.shapes(ground, "met4")
+    grounded = nets.shapes(ground, "met3") + nets.shapes(ground, "met4")
     reach = round(SIDE_REACH / drawing.dbu)
     count = 0
     for layer in LOWER_METALS:
         # A dive runs under grounded metal with no other wire of its layer beside it, so the
         # ground lies between it and the route it passes under.
-        cover = own if layer == "met3" else own.sized(round(LANDING_MARGIN / drawing.dbu)) + plane
+        cover = own if layer == "met3" else own.sized(round(LANDING_MARGIN / drawing.dbu)) + grounded
         strangers = drawing.region(layer) - nets.shapes(name, layer) - nets.shapes(ground, layer)
         for piece in (nets.shapes(name, layer) - excluded).each():
             bare = db.Region(piece) - cover

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from codara.analysis.sar import BITS, MSB_TRIAL, Weights
+from codara.blocks.adc_core import PORTS as CORE_TABLE_PORTS
 from codara.blocks.cdac import PORTS, SIDES
 from codara.schematic.benches import control as bench_control
 
@@ -15,8 +16,7 @@ HOLD_HENRY = "1e6"
 BIAS_A = "10u"
 LOAD_FF = 10
 COMPARATOR_PORTS = "inp inn latch ibias outp outn vdd vss"
-CORE_PORTS = tuple("vinp vinn vref vcm ibias sample_top sample latch".split()
-                   + [f"d[{bit}]" for bit in reversed(range(BITS))] + ["outp", "outn", "vdd", "vss"])
+CORE_PORTS = CORE_TABLE_PORTS
 
 # nets that the bench biases and probes inside adc_core, as a flat netlist names them, and the
 # names the deck gives them outside

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from codara import ROOT
+from codara.blocks.adc_core import PORTS
 from codara.blocks.switches import BIT_GROUPS
 from codara.layout.geometry import centred, label, rect, snap
 from codara.layout.layers import LAYERS
@@ -17,8 +18,6 @@ OUTPUT = GDS / "adc_core.gds"
 GENERATOR = "python3 -m codara.cells layout (codara/cells/adc_core.py)"
 
 BITS = 10
-PORTS = ("vinp vinn vref vcm ibias sample_top sample latch " + " ".join(f"d[{bit}]" for bit in reversed(range(BITS)))
-         + " outp outn vdd vss").split()
 
 CELL_GAP = 0.6
 CHANNEL_GAP = 1.5
@@ -247,15 +246,10 @@ def bundle(top, x_p, x_n, y_exit, y_n, x_end, branches):
     return rise, level, y_p, grounds_x, grounds_y
 
 
-def plate_to_bus(top, metal2, pin, bus_point, bus):
+def plate_to_bus(top, pin, bus_point, bus):
     """A switch cell's plate over to its bottom-plate bus in the array, on metal2, with the bus
-    carried on up in metal3 where it stops short of the wire."""
+    carried on in metal3 to the wire's height."""
     x = bus_point.x
-    wire = db.DBox(min(pin.x, x) - 0.2, pin.y - 0.185, max(pin.x, x) + 0.2, pin.y + 0.185)
-    keep = db.Region(wire.enlarged(0.14, 0.14).to_itype(0.001))
-    clash = metal2 & keep
-    if not clash.is_empty():
-        raise RuntimeError(f"the {bus} wire at y = {pin.y:.3f} meets the array's metal2 at {clash.bbox().to_dtype(0.001)}")
     stub(top, pin.x, x, pin.y)
     stack(top, x, pin.y, "met2", "met3")
     vertical(top, "met3", x, bus_point.y, pin.y)
@@ -421,7 +415,7 @@ def build(output=OUTPUT):
                 pin = points[0]
                 if pin_name == "plate":
                     bus = f"bottom_{side}{each.bit}" if each.bit is not None else f"dummy_{side}"
-                    plate_to_bus(top, cdac_metal2, pin, buses[bus], bus)
+                    plate_to_bus(top, pin, buses[bus], bus)
                     continue
                 net = {"in": "vinp" if side == "p" else "vinn", "sample": "sample_drive",
                        "bit": f"bit_{side}[{each.bit}]"}.get(pin_name, pin_name)

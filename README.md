@@ -287,7 +287,7 @@ The core is 503.8 um by 340.5 um, and signoff's figure `adc_core.area_um2` is 17
 | outp, outn | output | SR latch outputs, outp high when the sampled input is above the level under trial |
 | vdd, vss | supply | 1.8 V supply and ground |
 
-Both top plates leave the cdac at its top edge as one bundle of five metal4 lines on a 1.25 um pitch, in the order ground, `top_p`, ground, `top_n`, ground, over a grounded metal3 plane, so that each top plate has ground on both sides (design-review finding 21). The bundle rises beside the array's left spine and turns right into the comparator's inputs (`top_n` on `inp`, `top_p` on `inn`). Within 1.5 um of the comparator's ring the two lines drop to its metal2 pins, which lie 0.7 um apart. The gate of `top_n` sits in the inner corner of the bundle and the gate of `top_p` above its level part, each reached through a cut in the ground line beside its top plate. Because `top_p` takes the outside of both bends, its metal4 outside the array is 4.9 um longer than `top_n`'s, 58.4 um against 53.5 um with the branches to the gates. The nets that the top region sends west to the P channel pass under the bundle's plane. `tests/test_core_layout.py` holds the routing rules on the built core:
+Both top plates leave the cdac at its top edge as one bundle of five metal4 lines on a 1.25 um pitch, in the order ground, `top_p`, ground, `top_n`, ground, over a grounded metal3 plane, so that each top plate has ground on both sides (design-review finding 21). The bundle rises beside the array's left spine and turns right into the comparator's inputs (`top_n` on `inp`, `top_p` on `inn`). Within 1.5 um of the comparator's ring the two lines drop to its metal2 pins, which lie 0.7 um apart. The gate of `top_n` sits in the inner corner of the bundle and the gate of `top_p` above its level part, each reached through a cut in the ground line beside its top plate. Because `top_p` takes the outside of both bends, its metal4 outside the array is 4.9 um longer than `top_n`'s, 58.4 um against 53.5 um with the branches to the gates (`tests/test_core_layout.py` on commit bcb0488). The nets that the top region sends west to the P channel pass under the bundle's plane. `tests/test_core_layout.py` holds the routing rules on the built core:
 
 | rule | how it is checked |
 |---|---|
@@ -320,8 +320,8 @@ The extracted core misses 0.1 LSB at tt, at ss_hot and at fs_hot, and the misses
 
 The `linearity` bench of `signoff/adc_core.toml` runs `python3 -m codara.analysis.linearity` once for every corner and Monte Carlo sample on the extracted `adc_core`, so the weights are measured through the core's own buffers, switch cells and comparator. Each run takes about 50 s to 60 s of one core, most of it in the twelve operating points.
 
-1. One ngspice run measures the DAC's weights at balance (`codara/analysis/weights.py`). The bench adds the top plates, the bridge nodes and the preamp outputs to the core's ports, sets d[9:0] from DC sources for each word with `sample`, `sample_top` and `latch` low, and puts a single-frequency `.ac` source of 1 MHz on vref. The word with no bit and each bit alone give the bit weights. For the input weight `sample` goes high, vref's source goes silent, and `vinp` and `vinn` carry the source with opposite signs. Each top plate and bridge node is held at vcm by a 1 MH inductor, which is a short for the operating point and open at the analysis frequency. The plan's 1 Tohm does not serve here, because the extracted top-plate gate leaks about 2.7 pA at tt, which pulled the top plates to 0.45 V through 1 Tohm and the preamp's gain from 12.6 to 4.1.
-2. The same run takes the comparator's noise from `.noise` on the comparator inside the core, with the preamp at balance and the word at the MSB trial: the preamp's integrated output noise over the band of the comparator_noise bench, divided by its gain from the top plates to its outputs, which the input analysis measures. On the schematic core at tt this gives 0.1774 mV against 0.1799 mV from the comparator_noise bench on the comparator alone, because the top plates are no ideal source and the preamp's gate-drain capacitance feeds part of its own output noise back onto them. With 1 nF on each top plate the two agree within 0.01 %.
+1. One ngspice run measures the DAC's weights at balance (`codara/analysis/weights.py`). The bench adds the top plates, the bridge nodes and the preamp outputs to the core's ports, sets d[9:0] from DC sources for each word with `sample`, `sample_top` and `latch` low, and puts a single-frequency `.ac` source of 1 MHz on vref. The word with no bit and each bit alone give the bit weights. For the input weight `sample` goes high, vref's source goes silent, and `vinp` and `vinn` carry the source with opposite signs. Each top plate and bridge node is held at vcm by a 1 MH inductor, which is a short for the operating point and open at the analysis frequency. The plan's 1 Tohm does not serve here, because the extracted top-plate gate leaks about 2.7 pA at tt, which in a trial of the bench on the first extraction of the core pulled the top plates to 0.45 V through 1 Tohm and the preamp's gain from 12.6 to 4.1.
+2. The same run takes the comparator's noise from `.noise` on the comparator inside the core, with the preamp at balance and the word at the MSB trial: the preamp's integrated output noise over the band of the comparator_noise bench, divided by its gain from the top plates to its outputs, which the input analysis measures. On the schematic core at tt this gives 0.1774 mV (`tests/test_acceptance.py` on commit f27bea7) against 0.1799 mV from `signoff sim signoff/adc_core.toml comparator_noise --corner tt --schematic` on the comparator alone, because the top plates are no ideal source and the preamp's gate-drain capacitance feeds part of its own output noise back onto them. With 1 nF on each top plate the two agree within 0.01 %.
 3. `codara/analysis/sar.py` converts by binary search from the weights, with both LSB dummies at ground after track and full scale taken from the input weight. DNL and INL come from the exact transition levels of the noiseless converter, with an endpoint fit.
 4. `codara/analysis/loop.py` converts a 64-point sine at -0.5 dBFS with 3 cycles in the record in one ngspice transient, at the converter's own timing. The SAR register (`codara/analysis/sar_register.v`) runs in Icarus through d_cosim, the DAC is a behavioural source built from the weights, and the comparator's input carries a gaussian `trrandom` source with the rms of step 2. `trrandom` stands in for `trnoise`, because `trnoise` in ngspice 45 draws new values on every run whatever the seed. `codara/analysis/spectrum.py` takes SNDR, SFDR and ENOB from the FFT of the codes.
 

@@ -4,9 +4,9 @@ Design review
 The converter plan was taken apart before any design work, by working concrete
 cases through it at the worst corner with real loads and parasitics and by
 recomputing its budgets. Each finding below came with a failing case, and the
-plan was changed to remove it. No limit of the specification was eased. If you
-change the architecture, put the change through the same kind of review and add
-its cases here.
+Fix column gives the change that removes it where one was made. No limit of the
+specification was eased. If you change the architecture, put the change through
+the same kind of review and add its cases here.
 
 The last column names the test or sign-off run that keeps each case covered.
 Where that part of the design is not built yet, the column names the part that
@@ -355,6 +355,13 @@ combined models.
        ``test_bundle_order`` in ``tests/test_core_layout.py`` on the built
        core, and the geometry bench on adc_core in
        ``signoff/adc_core.toml``.
+   * - 22
+     - At ss_cold a top plate kicked above vcm at the start of track is not
+       back at vcm when ``sample_top`` opens, so a conversion after a large
+       input step is wrong.
+     - major
+     - Open.
+     - Conversion bench, not built yet (``unbuilt:study:crossings``).
 
 Cases from a second review
 --------------------------

@@ -197,7 +197,7 @@ The vref gate is sensed by an inverter that switches near vdd (`reference_on`), 
 | An LSB-array group reaches the top plate through the bridge, divided by 32, so the whole LSB array moves a top plate by at most 32 LSB. The same budget then allows a time constant 1.39 times longer. | LSB-array time constant 2.04 ns |
 | The input gate leaks into its plate while it is off. With vdd across it, a pfet_01v8 leaks 71 nA/um at fs_hot and 107 nA/um at ff and 125 C with 1.62 V, against 5.4 nA/um at ss_hot. The leakage times the reference path's resistance must stay under 0.1 LSB at every corner and crossing, and under 3.2 LSB behind the bridge. | sets the MSB array's ground and vref paths, about 9 times wider than settling needs |
 | The input gate's time constant stays under 0.9 ns over the input range (a tenth under the plan's 1 ns), with 40 fF of wiring and junctions on the plate besides the group, and the gate settles half the full scale to 0.1 LSB within the 104 ns of track. The ratio of PMOS to NMOS width is chosen for the least total width. | 0.89 ns at the worst level, every group alike |
-| The top-plate gate settles a top plate of 33 units from a step of 0.45 vref to 0.1 LSB within track, at vcm. | 12.3 ns allowed |
+| The top-plate gate settles a top plate of 33 units from a step of 0.45 vref to 0.1 LSB within track, at vcm. This is the small-signal time constant at vcm. At the ss_cold crossing a top plate kicked above vcm returns more slowly and is not settled when `sample_top` opens, which is listed in `signoff/pending`. | 12.3 ns allowed |
 
 | group | units | input gate NMOS / PMOS (um) | ground NMOS (um) | vref PMOS (um) |
 |---|---|---|---|---|
